@@ -1,0 +1,71 @@
+# ------------------------------------------------------------------------------
+# Makefile  decayshaper build, benches and tests
+# ------------------------------------------------------------------------------
+
+PYTHON   ?= python3
+CONFIG   := signoff/decayshaper.toml
+CORNER   ?= typical
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+KIT_CELLS := sg13g2_lgcp_1
+RTL       := rtl/wake_sequencer.sv
+TB        := tb/channel_stub.sv tb/wake_sequencer_tb.sv
+
+.PHONY: all rtl tables logic-bench channel pulse noise loop startup bench \
+        unit signoff test pending plots crossings clean
+
+all: rtl tables
+
+# ------------------------------------------------------------------------------
+# Build
+# ------------------------------------------------------------------------------
+
+build/rtl/kit_cells.v: scripts/kit_cells.py
+	$(PYTHON) scripts/kit_cells.py $@ $(KIT_CELLS)
+
+build/rtl/wake_sequencer.vvp: $(RTL) build/rtl/kit_cells.v
+	iverilog -g2012 -Wall -s wake_sequencer -o $@ $(RTL) build/rtl/kit_cells.v
+
+build/rtl/wake_sequencer_tb.vvp: $(RTL) $(TB) build/rtl/kit_cells.v
+	iverilog -g2012 -s wake_sequencer_tb -o $@ $(RTL) $(TB) build/rtl/kit_cells.v
+
+rtl: build/rtl/wake_sequencer.vvp
+
+tables:
+	$(PYTHON) scripts/gmid_tables.py
+
+# ------------------------------------------------------------------------------
+# Benches
+# ------------------------------------------------------------------------------
+
+logic-bench: build/rtl/wake_sequencer_tb.vvp
+	vvp -n build/rtl/wake_sequencer_tb.vvp | tee build/rtl/logic.log
+	@grep -q '^failures = ' build/rtl/logic.log || { echo "logic-bench: the testbench printed no result" >&2; exit 1; }
+
+channel: rtl
+	signoff sim $(CONFIG) channel --corner $(CORNER)
+	$(PYTHON) scripts/plot_channel.py build/signoff/decayshaper/spec/channel/$(CORNER) doc/plots/channel.png
+
+pulse noise loop startup: rtl
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@grep -v '^#' signoff/pending | sed '/^$$/d'
+
+signoff: rtl
+	signoff run $(CONFIG) | tee build/signoff.log
+	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1
+
+test: unit signoff pending
+
+clean:
+	rm -rf build
