@@ -31,9 +31,10 @@ rref_supply supply_ref vdd_ref 1
 * Channel under wake-up
 * ------------------------------------------------------------------------------
 * The operating point is taken in power-down, as after a long drift gap. PD
-* drops for 1 ns at 5 ns so that the sequencer's flops, which clear on PD's
-* rising edge in simulation, start from a defined state.
-vpd    pd_src  0 pwl(0 {dvdd} 5n {dvdd} {5n+edge} 0 {6n+edge} 0 {6n+2*edge} {dvdd} {t_release} {dvdd} {t_release+edge} 0)
+* drops for 1 ns at 200 ns so that the sequencer's flops, which clear on PD's
+* rising edge in simulation, start from a defined state whatever the
+* operating-point search did to them.
+vpd    pd_src  0 pwl(0 {dvdd} 200n {dvdd} {200n+edge} 0 {201n+edge} 0 {201n+2*edge} {dvdd} {t_release} {dvdd} {t_release+edge} 0)
 rpd    pd_src  pd 50
 vclk   clk_src 0 pulse(0 {dvdd} 23n {edge} {edge} {50n-edge} 100n)
 rclk   clk_src clk 50
@@ -56,6 +57,7 @@ cload_ref   out_ref 0 2p
 
 .control
 save out out_ref supply dsupply vsupply#branch vdsupply#branch xdut.srst xdut.xanalog.csa_out
+save @n.xdut.xanalog.xcsa.xamp.xcore.xinput.nsg13_lv_pmos[ids]
 tran 5n 44u
 
 * power-down current after settling, both supplies
@@ -73,6 +75,10 @@ meas tran base_ref avg v(out_ref) from=40.5u to=40.95u
 meas tran top_wake max v(out) from=41u to=43.5u
 meas tran top_ref max v(out_ref) from=41u to=43.5u
 
+* input-device current when SRST opens, against its settled value
+meas tran input_release find @n.xdut.xanalog.xcsa.xamp.xcore.xinput.nsg13_lv_pmos[ids] at=$&srst_release
+meas tran input_settled avg @n.xdut.xanalog.xcsa.xamp.xcore.xinput.nsg13_lv_pmos[ids] from=39u to=40.5u
+
 let pd_current_ua = pd_current_a*1e6
 let active_mw = active_w*1e3
 let srst_release_us = (srst_release - 2u)*1e6
@@ -81,7 +87,10 @@ let peak_ref_mv = (top_ref - base_ref)*1e3
 let baseline_error_mv = abs(base_wake - base_ref)*1e3
 let gain_error_pct = abs(peak_mv/peak_ref_mv - 1)*100
 let out_baseline_v = base_ref
+let input_release_ma = abs(input_release)*1e3
+let input_release_error_pct = (input_release/input_settled - 1)*100
 print pd_current_ua active_mw srst_release_us peak_mv peak_ref_mv baseline_error_mv gain_error_pct out_baseline_v
+print input_release_ma input_release_error_pct
 
 * waveforms for the datasheet plot
 wrdata channel_wave.txt out out_ref xdut.srst xdut.xanalog.csa_out

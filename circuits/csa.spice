@@ -12,27 +12,40 @@
 * Mirrored transistors keep the finger width of their reference. At equal bias
 * the kit's PMOS carries 2.8 times the current per micron in a 9 um finger as
 * in a 30 um one.
+* Four sink units add 40 uA to the load reference. On ICSAP alone the 23 pF
+* of load gates slewed from VDD for 2 us after power-down and were still 6 to
+* 17 mV off when SRST opened, which the filter then held for 40 us.
 
-.subckt csa_bias NB PB PC NF PF SRST VDD VSS
+.subckt csa_bias NB PB PC NF PF SRST SRSTB VDD VSS
 
 * sink reference
 xnref   NB    NB    VSS   VSS  sg13_lv_nmos w=3u l=1u                $ 10 uA, gm/ID 12 from the gm/ID table, unit of the fold sink
 
 * load reference
-xpref   ANODE PB    VDD   VDD  sg13_lv_pmos w=30u l=2u ng=6          $ 5 uA, gm/ID 17, unit of the load
-xpcref  PB    PC    ANODE VDD  sg13_lv_pmos w=20u l=2u ng=4          $ unit of the load cascode
+xpref   ANODE PB    VDD   VDD  sg13_lv_pmos w=30u l=2u ng=6 m=9      $ 45 uA, gm/ID 17, nine units of the load
+xpcref  PB    PC    ANODE VDD  sg13_lv_pmos w=20u l=2u ng=4 m=9      $ nine units of the load cascode
 xrcas   PB    PC    VSS        rppd w=0.5u l=96u                     $ 49 kohm, 0.24 V at 5 uA
+xpsink  PB    NF    VSS   VSS  sg13_lv_nmos w=3u l=1u m=4            $ four units of the fold sink
+
+* The fold sink, the load and the booster and replica copies take their gates
+* from NF and PF through RC filters, which keep the noise of the reference and
+* of the diodes out of the 128 and 60 times larger currents. SRST closes the
+* bypass switches, so the gates follow the bias during wake-up. The gates leak
+* 0.3 nA (NF) and 1.7 nA (PF) at typical by tunnelling, so the resistors stay
+* at a few Mohm and cap_cmim adds the capacitance. Larger resistors, or MOS
+* capacitors, drop enough leakage to move the mirror currents by several
+* percent over the first 100 us after SRST opens.
 
 * sink gate filter
-xrnf    NB    NF    VSS        rhigh w=0.5u l=2700u                  $ 8 Mohm
+xrnf    NB    NF    VSS        rhigh w=0.5u l=1013u                  $ 3 Mohm, 1 mV of gate leakage drop
 xcnf    NF    VSS   cap_cmim w=80u l=80u                             $ 9.6 pF
 xsnf    NB    SRST  NF    VSS  sg13_lv_nmos w=2u l=0.13u             $ bypass
 
 * load gate filter
-xrpf    PB    PF    VSS        rhigh w=0.5u l=405u                   $ 1.2 Mohm into the 23 pF of the load gates
-xspf    PB    SRSTB PF    VDD  sg13_lv_pmos w=4u l=0.13u             $ bypass
+xrpf    PB    PF    VSS        rhigh w=0.5u l=540u                   $ 1.6 Mohm, same time constant with the 23 pF load gates
+xspf    PB    SRSTB PF    VDD  sg13_lv_pmos w=16u l=0.13u            $ bypass, wide for 0.6 V at slow_cold
 
-* SRST inverter
+* bypass drive
 xinvp   SRSTB SRST  VDD   VDD  sg13_lv_pmos w=1u l=0.13u
 xinvn   SRSTB SRST  VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u
 
@@ -114,7 +127,7 @@ xrcomp  VR     VSS  cap_cmim w=5u l=5u                               $ 38 fF, do
 * The reset transistor has its replica-matched source at IN, so the input gate
 * current, which flows from IN to OUT, lands in its exponential branch.
 
-.subckt csa_feedback IN OUT SRST VR IRST VSS
+.subckt csa_feedback IN OUT SRST SRSTB VR IRST NF VDD VSS
 
 * feedback capacitor
 xcf     IN     OUT    cap_cmim w=12.35u l=12.35u                     $ 230 fF, 4.35 mV/fC
@@ -123,9 +136,30 @@ xcf     IN     OUT    cap_cmim w=12.35u l=12.35u                     $ 230 fF, 4
 xreset  OUT    IRST   IN   VSS  sg13_lv_nmos w=1u l=1u               $ W/L 1, deep weak inversion at 0.5 nA
 xrepl   IRST   IRST   VR   VSS  sg13_lv_nmos w=1u l=1u               $ matched to the reset transistor
 
+* replica boost
+* While SRST is high, 30 more replica units share IRST with a current taken
+* from the sink gate at the same density, so the node settles within 1 us
+* rather than 10 to 30 us on 0.5 nA. Without bias IRST is held at VDD, since a
+* weak-inversion diode on its own current is just as slow from below.
+xbref   BGATE   NF      VSS    VSS  sg13_lv_nmos w=0.5u l=4u
+xbdiode BGATE   BGATE   VDD    VDD  sg13_lv_pmos w=2u l=1u
+xbsw    BSRC    SRSTB   VDD    VDD  sg13_lv_pmos w=0.15u l=2u         $ long, because its leakage at fast_hot passes into IRST
+xbsrc   IRST    BGATE   BSRC   VDD  sg13_lv_pmos w=0.5u l=14u         $ 16 nA, 31 units at the replica's 0.5 nA
+xbrepl  BDRAIN  IRST    VR     VSS  sg13_lv_nmos w=1u l=1u m=30
+xbswn   BDRAIN  SRST    IRST   VSS  sg13_lv_nmos w=0.15u l=0.13u
+xbswp   BDRAIN  SRSTB   IRST   VDD  sg13_lv_pmos w=0.15u l=0.13u
+
+* power-down hold
+xbdet   BIASOFF NF      VSS    VSS  sg13_lv_nmos w=3u l=1u
+xbpull  BIASOFF VSS     VDD    VDD  sg13_lv_pmos w=0.15u l=20u        $ 0.1 uA while the bias is up
+xbinvp  BIASON  BIASOFF VDD    VDD  sg13_lv_pmos w=0.5u l=0.13u
+xbinvn  BIASON  BIASOFF VSS    VSS  sg13_lv_nmos w=0.5u l=0.13u
+xbup    IRST    BIASON  BSRC   VDD  sg13_lv_pmos w=0.15u l=1u         $ in series with xbsw, so two devices are off while awake
+
 * wake-up switch
-xrsrst  IN     SWITCH VSS       rppd w=0.5u l=57u                    $ 29 kohm keeps the SRST-closed loop stable
-xsrst   SWITCH SRST   OUT  VSS  sg13_lv_nmos w=1u l=0.13u            $ a few kohm at slow_cold, small beside the resistor
+xrsrst  IN     SWITCH VSS       rppd w=0.5u l=94u                    $ 48 kohm keeps the SRST-closed loop stable
+xsrstn  SWITCH SRST   OUT  VSS  sg13_lv_nmos w=1u l=0.13u            $ carries the low end of the range
+xsrstp  SWITCH SRSTB  OUT  VDD  sg13_lv_pmos w=1u l=0.13u            $ carries 0.6 V to the rail; wider injects over 1 fC at release
 .ends csa_feedback
 
 * ------------------------------------------------------------------------------
@@ -133,8 +167,8 @@ xsrst   SWITCH SRST   OUT  VSS  sg13_lv_nmos w=1u l=0.13u            $ a few koh
 * ------------------------------------------------------------------------------
 
 .subckt csa IN OUT SRST ICSAN ICSAP IRST VDD VSS
-xbias   ICSAN PB ICSAP NF PF SRST VDD VSS  csa_bias
-xamp    IN OUT CG NF PF ICSAP VDD VSS      csa_amp
-xrep    CG NF PF ICSAP VR VDD VSS          csa_replica
-xfb     IN OUT SRST VR IRST VSS            csa_feedback
+xbias   ICSAN PB ICSAP NF PF SRST SRSTB VDD VSS  csa_bias
+xamp    IN OUT CG NF PF ICSAP VDD VSS            csa_amp
+xrep    CG NF PF ICSAP VR VDD VSS                csa_replica
+xfb     IN OUT SRST SRSTB VR IRST NF VDD VSS     csa_feedback
 .ends csa

@@ -15,25 +15,64 @@ xunit   NBIAS NBIAS VSS  VSS  sg13_lv_nmos w=20u l=2u        ; unit device of th
 .ends shaper_bias
 
 * ------------------------------------------------------------------------------
+* Reference filter
+* ------------------------------------------------------------------------------
+
+* VREF reaches OUT through the differentiator with the signal's own gain, so
+* the bias block's noise on it is filtered here. The resistor is limited by
+* what VREF can charge in the 2 us before SRST opens, because the bypass loads
+* VREF with the capacitor and the resistor's own 0.7 pF. The gates on QUIET
+* leak only a few pA, so the DC drop stays below 0.1 mV.
+.subckt shaper_filter VREF QUIET SRST VDD VSS
+xinvp   srstb SRST  VDD  VDD  sg13_lv_pmos w=0.6u l=0.13u
+xinvn   srstb SRST  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
+xpassn  VREF  SRST  QUIET VSS sg13_lv_nmos w=1u l=0.13u      ; bypass while SRST is high
+xpassp  VREF  srstb QUIET VDD sg13_lv_pmos w=1u l=0.13u
+xr      VREF  QUIET VSS  rhigh w=0.5u l=6800u                ; 20 Mohm, corner near 5 kHz
+xc      QUIET VSS   cap_cmim w=28u l=28u                     ; 1.2 pF
+.ends shaper_filter
+
+* ------------------------------------------------------------------------------
+* Reference buffer
+* ------------------------------------------------------------------------------
+
+* The integrators' reference inputs couple about 17 fF of OUT's swing back
+* into their gates. On the filter capacitor that coupling returns through the
+* differentiator as signal, so the integrators take QUIET through this
+* follower instead. SENSE is its inverting input, tied to CALM in the shaper.
+.subckt shaper_buffer QUIET CALM SENSE NBIAS NCASC VDD VSS
+xin1    left  QUIET tail VSS  sg13_lv_nmos w=20u l=2u        ; unit device at 1 uA
+xin2    CALM  SENSE tail VSS  sg13_lv_nmos w=20u l=2u
+xcasc   tail  NCASC foot VSS  sg13_lv_nmos w=20u l=0.5u m=2
+xtail   foot  NBIAS VSS  VSS  sg13_lv_nmos w=20u l=2u m=2    ; two units, 2 uA
+
+xload1  left  left  VDD  VDD  sg13_lv_pmos w=1.5u l=2u       ; gm/ID 7.4 from the gm/ID table
+xload2  CALM  left  VDD  VDD  sg13_lv_pmos w=1.5u l=2u
+
+xc      CALM  VSS   cap_cmim w=18u l=18u                     ; 0.5 pF, holds the follower's crossover near 6 MHz
+xw_calm CALM  VSS   cparasitic c=10f
+.ends shaper_buffer
+
+* ------------------------------------------------------------------------------
 * Amplifier of the differentiator
 * ------------------------------------------------------------------------------
 
-* Loads and turnaround run in strong inversion, so that the pair's noise
-* dominates. Their drain sensitivity is small there, and the plain
-* turnaround adds under 1 mV of offset.
+* Loads and turnaround run in strong inversion to keep their noise below the
+* pair's. Their drain sensitivity is small there, so the turnaround needs no
+* cascode. L 2u keeps the mirror poles well above the loop's crossover.
 .subckt shaper_ota INP INN OUT NBIAS NCASC VDD VSS
-xin1    left  INP   tail VSS  sg13_lv_nmos w=40u l=1u        ; 2 uA, gm/ID about 28
-xin2    right INN   tail VSS  sg13_lv_nmos w=40u l=1u
-xcasc0  tail  NCASC foot VSS  sg13_lv_nmos w=20u l=0.5u m=4
-xtail   foot  NBIAS VSS  VSS  sg13_lv_nmos w=20u l=2u m=4    ; four units, 4 uA
+xin1    left  INP   tail VSS  sg13_lv_nmos w=80u l=1u        ; 4 uA, gm/ID about 28
+xin2    right INN   tail VSS  sg13_lv_nmos w=80u l=1u
+xcasc0  tail  NCASC foot VSS  sg13_lv_nmos w=20u l=0.5u m=8
+xtail   foot  NBIAS VSS  VSS  sg13_lv_nmos w=20u l=2u m=8    ; eight units, 8 uA
 
-xload1  left  left  VDD  VDD  sg13_lv_pmos w=2.9u l=4u       ; gm/ID 7.5 from the gm/ID table
-xload2  right right VDD  VDD  sg13_lv_pmos w=2.9u l=4u
-xout1   OUT   left  VDD  VDD  sg13_lv_pmos w=2.9u l=4u
-xout2   turn  right VDD  VDD  sg13_lv_pmos w=2.9u l=4u
+xload1  left  left  VDD  VDD  sg13_lv_pmos w=3u l=2u         ; gm/ID 7.4 from the gm/ID table
+xload2  right right VDD  VDD  sg13_lv_pmos w=3u l=2u
+xout1   OUT   left  VDD  VDD  sg13_lv_pmos w=3u l=2u
+xout2   turn  right VDD  VDD  sg13_lv_pmos w=3u l=2u
 
-xturn1  turn  turn  VSS  VSS  sg13_lv_nmos w=0.8u l=4u        ; gm/ID about 7
-xturn2  OUT   turn  VSS  VSS  sg13_lv_nmos w=0.8u l=4u
+xturn1  turn  turn  VSS  VSS  sg13_lv_nmos w=0.8u l=2u       ; gm/ID about 7
+xturn2  OUT   turn  VSS  VSS  sg13_lv_nmos w=0.8u l=2u
 .ends shaper_ota
 
 * ------------------------------------------------------------------------------
@@ -50,7 +89,7 @@ xcasc2  src2  NCASC foot2 VSS sg13_lv_nmos w=20u l=0.5u
 xtail1  foot1 NBIAS VSS  VSS  sg13_lv_nmos w=20u l=2u
 xtail2  foot2 NBIAS VSS  VSS  sg13_lv_nmos w=20u l=2u
 
-xload1  left  left  VDD  VDD  sg13_lv_pmos w=8u l=8u         ; gds 20 nS, 0.6% of the 3.6 uS feedback Gm
+xload1  left  left  VDD  VDD  sg13_lv_pmos w=8u l=8u         ; gds 20 nS, 0.3% of the 5.9 uS feedback Gm
 xload2  right right VDD  VDD  sg13_lv_pmos w=8u l=8u
 xout1   OUT   left  VDD  VDD  sg13_lv_pmos w=8u l=8u
 xout2   stack right VDD  VDD  sg13_lv_pmos w=8u l=8u
@@ -60,32 +99,6 @@ xturn1  turn  turn  VSS  VSS  sg13_lv_nmos w=4u l=8u
 xcasc   OUT   stack sink VSS  sg13_lv_nmos w=4u l=8u
 xturn2  sink  turn  VSS  VSS  sg13_lv_nmos w=4u l=8u
 .ends shaper_gm
-
-* ------------------------------------------------------------------------------
-* Feedback transconductor of the differentiator
-* ------------------------------------------------------------------------------
-
-* The core runs at 6 times the wanted Gm and the output mirrors divide by 6.
-* Mirror devices are long and in strong inversion, because a weak-inversion
-* output branch carries a shot noise several times 4kT Gm and a small one
-* a large flicker noise.
-.subckt shaper_gm_divided INP INN OUT NBIAS NCASC VDD VSS params: length=773u
-xin1    left  INP   src1 VSS  sg13_lv_nmos w=12u l=2u        ; 600 nA, unit density
-xin2    right INN   src2 VSS  sg13_lv_nmos w=12u l=2u
-xrs     src1  src2  VSS  rppd w=0.5u l={length}
-xcasc1  src1  NCASC foot1 VSS sg13_lv_nmos w=12u l=0.5u
-xcasc2  src2  NCASC foot2 VSS sg13_lv_nmos w=12u l=0.5u
-xtail1  foot1 NBIAS VSS  VSS  sg13_lv_nmos w=12u l=2u
-xtail2  foot2 NBIAS VSS  VSS  sg13_lv_nmos w=12u l=2u
-
-xload1  left  left  VDD  VDD  sg13_lv_pmos w=0.6u l=16u m=6  ; gm/ID about 7
-xload2  right right VDD  VDD  sg13_lv_pmos w=0.6u l=16u m=6
-xout1   OUT   left  VDD  VDD  sg13_lv_pmos w=0.6u l=16u      ; 100 nA
-xout2   turn  right VDD  VDD  sg13_lv_pmos w=0.6u l=16u
-
-xturn1  turn  turn  VSS  VSS  sg13_lv_nmos w=0.3u l=16u      ; gm/ID about 8
-xturn2  OUT   turn  VSS  VSS  sg13_lv_nmos w=0.3u l=16u
-.ends shaper_gm_divided
 
 * ------------------------------------------------------------------------------
 * Reset switch across Cfb
@@ -100,22 +113,24 @@ xinvp   srstb SRST  VDD  VDD  sg13_lv_pmos w=0.6u l=0.13u
 xinvn   srstb SRST  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
 xpass   A     SRST  mid  VSS  sg13_lv_nmos w=1u l=0.13u      ; well below the 4 Mohm at every corner
 xpassp  A     srstb mid  VDD  sg13_lv_pmos w=1u l=0.13u
-xr      mid   B     VSS  rhigh w=0.5u l=1500u                ; 4 Mohm, Cfb settles in 0.4 us
+xr      mid   B     VSS  rhigh w=0.5u l=1500u                ; 4 Mohm beside the 2.6 Mohm of xrf
 xdiode1 mid   mid   B    VSS  sg13_lv_nmos w=1u l=0.5u       ; conduct only on the large wake-up step
 xdiode2 B     B     mid  VSS  sg13_lv_nmos w=1u l=0.5u
 .ends shaper_switch
 
 * ------------------------------------------------------------------------------
-* Differentiator, gain Cd/Cfb = 18, DC gain 1
+* Differentiator, gain Cd/Cfb = 22, DC gain 1
 * ------------------------------------------------------------------------------
 
-* SENSE is the amplifier's inverting input, tied to SUM in the shaper, so a
-* testbench can break the loop there.
+* The DC feedback is an rppd resistor. A divided transconductor in its place
+* had 100 nA mirror branches whose noise was four times 4kT/R. SENSE is the
+* amplifier's inverting input, tied to SUM in the shaper, so a testbench can
+* break the loop there.
 .subckt shaper_differentiator IN OUT SUM SENSE SRST NBIAS NCASC VREF VDD VSS
 xcd     SUM   IN    cap_cmim w=49u l=49u                     ; 3.6 pF, top plate on the summing node
-xcfb    SUM   OUT   cap_cmim w=11.5u l=11.5u                 ; Cd / 18
+xcfb    SUM   OUT   cap_cmim w=10.3u l=10.3u                 ; 160 fF, Cd / 22
 xamp    VREF  SENSE OUT  NBIAS NCASC VDD VSS shaper_ota
-xgmf    OUT   SUM   SUM  NBIAS NCASC VDD VSS shaper_gm_divided
+xrf     OUT   SUM   VSS  rppd w=0.5u l=5200u                 ; 2.6 Mohm, tau 0.42 us with Cfb, tracks the reference's rppd
 xreset  OUT   SUM   SRST VDD VSS shaper_switch
 xw_sum  SUM   VSS   cparasitic c=10f
 xw_out  OUT   VSS   cparasitic c=10f
@@ -132,7 +147,7 @@ xw_out  OUT   VSS   cparasitic c=10f
 .subckt shaper_integrator PLUS MINUS OUT SENSE NBIAS NCASC VREF VDD VSS
 xgmin   PLUS  MINUS OUT  NBIAS NCASC VDD VSS shaper_gm length=193u ; Gm 10.8 uS
 xgmfb   VREF  SENSE OUT  NBIAS NCASC VDD VSS shaper_gm length=471u ; Gm 5.9 uS
-xcint   VSS   OUT   VSS  VSS  sg13_lv_nmos w=10u l=4.2u m=4   ; 2 pF at 11.8 fF/um2, sized from the simulated peak
+xcint   VSS   OUT   VSS  VSS  sg13_lv_nmos w=10u l=3.57u m=4 ; 1.7 pF at 11.8 fF/um2, sized from the simulated peak
 xw_out  OUT   VSS   cparasitic c=10f
 .ends shaper_integrator
 
@@ -142,7 +157,10 @@ xw_out  OUT   VSS   cparasitic c=10f
 
 .subckt shaper IN OUT SRST ISH VREF VDD VSS
 xbias   ISH   nbias VSS   shaper_bias
-xdiff   IN    diff  sum  sum  SRST nbias ISH VREF VDD VSS shaper_differentiator
-xint1   diff  VREF  int1 int1 nbias ISH  VREF VDD VSS shaper_integrator
-xint2   VREF  int1  OUT  OUT  nbias ISH  VREF VDD VSS shaper_integrator
+xfilter VREF  quiet SRST  VDD VSS shaper_filter
+xbuffer quiet calm  calm  nbias ISH VDD VSS shaper_buffer
+xdiff   IN    diff  sum   sum  SRST nbias ISH quiet VDD VSS shaper_differentiator
+xint1   diff  calm  int1  int1 nbias ISH calm VDD VSS shaper_integrator
+xint2   calm  int1  OUT   OUT  nbias ISH calm VDD VSS shaper_integrator
+xw_quiet quiet VSS  cparasitic c=10f
 .ends shaper

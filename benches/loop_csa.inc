@@ -1,0 +1,159 @@
+* ------------------------------------------------------------------------------
+* loop_csa.inc  loop gains of the csa and its cascode booster
+* ------------------------------------------------------------------------------
+
+* ------------------------------------------------------------------------------
+* Supplies and control pins
+* ------------------------------------------------------------------------------
+* Three copies of the csa, each with its own bias block, share the supply: A has
+* the probe in the charge loop, S the same with SRST closed, B the probe in the
+* booster loop. The charge loop is broken at the amplifier input, where it meets
+* the second path from the output through the cascode gate and the input
+* replica to the reset gate.
+
+vvdd    VDD     0       {vdd}
+vvss    VSS     0       0
+vlow    LOW     VSS     0
+vhigh   HIGH    VSS     {vdd}
+xbuf_pd PD      LOW     VDD VSS  sg13g2_buf_1
+xbuf_lo SRSTLOW LOW     VDD VSS  sg13g2_buf_1
+xbuf_hi SRSTHI  HIGH    VDD VSS  sg13g2_buf_1
+
+* ------------------------------------------------------------------------------
+* Charge loop, SRST open
+* ------------------------------------------------------------------------------
+
+xref_a    PD ICSAN_A ICSAP_A IRST_A ISH_A ISF_A VREF_A VDD VSS    bias
+xish_a    ISH_A ISH_A VSS VSS  sg13_lv_nmos w=20u l=2u
+xisf_a    ISF_A ISF_A VSS VSS  sg13_lv_nmos w=4u l=1u
+xbias_a   ICSAN_A PB_A ICSAP_A NF_A PF_A SRSTLOW SRSTB_A VDD VSS    csa_bias
+xamp_a    GATE_A OUT_A CG_A NF_A PF_A ICSAP_A VDD VSS               csa_amp
+xrep_a    CG_A NF_A PF_A ICSAP_A VR_A VDD VSS                       csa_replica
+xfb_a     IN_A OUT_A SRSTLOW SRSTB_A VR_A IRST_A NF_A VDD VSS       csa_feedback
+vprobe_a  IN_A  GATE_A  dc 0 ac 0
+iprobe_a  0     IN_A    dc 0 ac 0
+cdet_a    IN_A  VSS     {cdet}
+xcd_a     OUT_A VIRT_A  cap_cmim w=28.3u l=28.3u
+vvirt_a   VIRT_A VSS    0.55
+xw_a      OUT_A VSS     cparasitic c=30f
+
+* ------------------------------------------------------------------------------
+* Charge loop, SRST closed
+* ------------------------------------------------------------------------------
+
+xref_s    PD ICSAN_S ICSAP_S IRST_S ISH_S ISF_S VREF_S VDD VSS    bias
+xish_s    ISH_S ISH_S VSS VSS  sg13_lv_nmos w=20u l=2u
+xisf_s    ISF_S ISF_S VSS VSS  sg13_lv_nmos w=4u l=1u
+xbias_s   ICSAN_S PB_S ICSAP_S NF_S PF_S SRSTHI SRSTB_S VDD VSS     csa_bias
+xamp_s    GATE_S OUT_S CG_S NF_S PF_S ICSAP_S VDD VSS               csa_amp
+xrep_s    CG_S NF_S PF_S ICSAP_S VR_S VDD VSS                       csa_replica
+xfb_s     IN_S OUT_S SRSTHI SRSTB_S VR_S IRST_S NF_S VDD VSS        csa_feedback
+vprobe_s  IN_S  GATE_S  dc 0 ac 0
+iprobe_s  0     IN_S    dc 0 ac 0
+cdet_s    IN_S  VSS     {cdet}
+xcd_s     OUT_S VIRT_S  cap_cmim w=28.3u l=28.3u
+vvirt_s   VIRT_S VSS    0.55
+xw_s      OUT_S VSS     cparasitic c=30f
+
+* ------------------------------------------------------------------------------
+* Booster loop
+* ------------------------------------------------------------------------------
+
+xref_b    PD ICSAN_B ICSAP_B IRST_B ISH_B ISF_B VREF_B VDD VSS    bias
+xish_b    ISH_B ISH_B VSS VSS  sg13_lv_nmos w=20u l=2u
+xisf_b    ISF_B ISF_B VSS VSS  sg13_lv_nmos w=4u l=1u
+xbias_b   ICSAN_B PB_B ICSAP_B NF_B PF_B SRSTLOW SRSTB_B VDD VSS    csa_bias
+xcore_b   IN_B OUT_B FOLD_B CG_B NF_B PF_B ICSAP_B VDD VSS          csa_core
+xboost_b  FOLD_B BOOST_B NF_B VDD VSS                               csa_booster
+xrep_b    CG_B NF_B PF_B ICSAP_B VR_B VDD VSS                       csa_replica
+xfb_b     IN_B OUT_B SRSTLOW SRSTB_B VR_B IRST_B NF_B VDD VSS       csa_feedback
+vprobe_b  BOOST_B CG_B  dc 0 ac 0
+iprobe_b  0     BOOST_B dc 0 ac 0
+cdet_b    IN_B  VSS     {cdet}
+xcd_b     OUT_B VIRT_B  cap_cmim w=28.3u l=28.3u
+vvirt_b   VIRT_B VSS    0.55
+xw_b      OUT_B VSS     cparasitic c=30f
+
+* ------------------------------------------------------------------------------
+* Wire loads between the blocks
+* ------------------------------------------------------------------------------
+
+xw_icsan_a ICSAN_A VSS cparasitic c=10f
+xw_icsap_a ICSAP_A VSS cparasitic c=10f
+xw_irst_a  IRST_A  VSS cparasitic c=10f
+xw_icsan_s ICSAN_S VSS cparasitic c=10f
+xw_icsap_s ICSAP_S VSS cparasitic c=10f
+xw_irst_s  IRST_S  VSS cparasitic c=10f
+xw_icsan_b ICSAN_B VSS cparasitic c=10f
+xw_icsap_b ICSAP_B VSS cparasitic c=10f
+xw_irst_b  IRST_B  VSS cparasitic c=10f
+
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+
+* At slow_cold the operating point with SRST open needs the transient
+* fallback, whose default 10 us leaves the 30 us mirror filters unsettled and
+* the charge loops at the rail. One millisecond settles them.
+optran 1 1 1 1u 1m 0
+save v(in_a) v(gate_a) v(out_a) i(vprobe_a) v(in_s) i(vprobe_s) v(boost_b) i(vprobe_b)
+
+* voltage injection
+alter vprobe_a acmag=1
+alter vprobe_s acmag=1
+alter vprobe_b acmag=1
+ac dec 40 1 10g
+set csa_voltage = $curplot
+let gain = db(v(out_a)/v(gate_a))
+
+* current injection
+alter vprobe_a acmag=0
+alter vprobe_s acmag=0
+alter vprobe_b acmag=0
+alter iprobe_a acmag=1
+alter iprobe_s acmag=1
+alter iprobe_b acmag=1
+ac dec 40 1 10g
+set csa_current = $curplot
+
+* Tian's loop gain, positive at DC for negative feedback
+let loop_a = -1/(1 - 1/(2*({$csa_voltage}.i(vprobe_a)*{$csa_current}.v(in_a) - {$csa_voltage}.v(in_a)*{$csa_current}.i(vprobe_a)) + {$csa_voltage}.v(in_a) + {$csa_current}.i(vprobe_a)))
+let loop_s = -1/(1 - 1/(2*({$csa_voltage}.i(vprobe_s)*{$csa_current}.v(in_s) - {$csa_voltage}.v(in_s)*{$csa_current}.i(vprobe_s)) + {$csa_voltage}.v(in_s) + {$csa_current}.i(vprobe_s)))
+let loop_b = -1/(1 - 1/(2*({$csa_voltage}.i(vprobe_b)*{$csa_current}.v(boost_b) - {$csa_voltage}.v(boost_b)*{$csa_current}.i(vprobe_b)) + {$csa_voltage}.v(boost_b) + {$csa_current}.i(vprobe_b)))
+let mag_a = db(loop_a)
+let mag_s = db(loop_s)
+let mag_b = db(loop_b)
+let phase_a = 180 + cph(loop_a)*180/pi
+let phase_s = 180 + cph(loop_s)*180/pi
+let phase_b = 180 + cph(loop_b)*180/pi
+let index = vector(length(mag_a))
+let last = length(mag_a) - 1
+
+* Margins at the last falling crossover, interpolated between the two points
+* around it. Vector arithmetic keeps .meas from printing its own lines.
+let k = vecmax((mag_a gt 0)*index)
+if k < last
+  if mag_a[0] > 0
+    let phase_margin_deg = phase_a[k] + (phase_a[k+1] - phase_a[k])*mag_a[k]/(mag_a[k] - mag_a[k+1])
+    print phase_margin_deg
+  end
+end
+let k = vecmax((mag_b gt 0)*index)
+if k < last
+  if mag_b[0] > 0
+    let booster_margin_deg = phase_b[k] + (phase_b[k+1] - phase_b[k])*mag_b[k]/(mag_b[k] - mag_b[k+1])
+    print booster_margin_deg
+  end
+end
+let k = vecmax((mag_s gt 0)*index)
+if k < last
+  if mag_s[0] > 0
+    let srst_margin_deg = phase_s[k] + (phase_s[k+1] - phase_s[k])*mag_s[k]/(mag_s[k] - mag_s[k+1])
+    print srst_margin_deg
+  end
+end
+
+* open-loop gain at 10 Hz
+let csa_gain_db = real({$csa_voltage}.gain[40])
+print csa_gain_db
+.endc

@@ -1,163 +1,0 @@
-shaper loop gain bench
-* ------------------------------------------------------------------------------
-* loop_shaper.sp  loop gain of the shaper's feedback amplifiers
-* ------------------------------------------------------------------------------
-
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include ../circuits/bias.spice
-.include ../circuits/shaper.spice
-
-.param vdd=1.2
-
-* ------------------------------------------------------------------------------
-* Shaper with its loops brought out
-* ------------------------------------------------------------------------------
-
-* Each copy below closes three loops and opens one through a probe, so every
-* stage keeps its real load and DC point.
-.subckt shaper_open IN SRST ISH VREF SUM SENSE1 OUT1 SENSE2 OUT2 SENSE3 OUT3 VDD VSS
-xbias   ISH   nbias VSS   shaper_bias
-xdiff   IN    OUT1  SUM  SENSE1 SRST nbias ISH VREF VDD VSS shaper_differentiator
-xint1   OUT1  VREF  OUT2 SENSE2 nbias ISH VREF VDD VSS shaper_integrator
-xint2   VREF  OUT2  OUT3 SENSE3 nbias ISH VREF VDD VSS shaper_integrator
-.ends shaper_open
-
-* ------------------------------------------------------------------------------
-* Supplies and bias
-* ------------------------------------------------------------------------------
-
-* Each copy has its own reference, so that no copy loads the ISH or VREF of
-* another and the loops stay independent.
-vdd     vdd   0     {vdd}
-vhigh   high  0     {vdd}
-vlow    low   0     0
-vin     src   0     dc 0.6
-xbuf_pd pd    low   vdd  0    sg13g2_buf_1
-xbuf_sl open  low   vdd  0    sg13g2_buf_1
-xbuf_sh closed high vdd 0    sg13g2_buf_1
-
-xbias1  pd    n11   p11  r11  ish1 f11  vref1 vdd 0 bias
-xbias2  pd    n12   p12  r12  ish2 f12  vref2 vdd 0 bias
-xbias3  pd    n13   p13  r13  ish3 f13  vref3 vdd 0 bias
-xbias4  pd    n14   p14  r14  ish4 f14  vref4 vdd 0 bias
-
-* unused bias outputs into their usual diode loads
-xdn1    n11   n11   0    0    sg13_lv_nmos w=2u l=1u
-xdn2    n12   n12   0    0    sg13_lv_nmos w=2u l=1u
-xdn3    n13   n13   0    0    sg13_lv_nmos w=2u l=1u
-xdn4    n14   n14   0    0    sg13_lv_nmos w=2u l=1u
-xdp1    p11   p11   vdd  vdd  sg13_lv_pmos w=2u l=1u
-xdp2    p12   p12   vdd  vdd  sg13_lv_pmos w=2u l=1u
-xdp3    p13   p13   vdd  vdd  sg13_lv_pmos w=2u l=1u
-xdp4    p14   p14   vdd  vdd  sg13_lv_pmos w=2u l=1u
-xdr1    r11   r11   0    0    sg13_lv_nmos w=0.5u l=2u
-xdr2    r12   r12   0    0    sg13_lv_nmos w=0.5u l=2u
-xdr3    r13   r13   0    0    sg13_lv_nmos w=0.5u l=2u
-xdr4    r14   r14   0    0    sg13_lv_nmos w=0.5u l=2u
-xdf1    f11   f11   0    0    sg13_lv_nmos w=2u l=1u
-xdf2    f12   f12   0    0    sg13_lv_nmos w=2u l=1u
-xdf3    f13   f13   0    0    sg13_lv_nmos w=2u l=1u
-xdf4    f14   f14   0    0    sg13_lv_nmos w=2u l=1u
-
-xw_ish1 ish1  0     cparasitic c=10f
-xw_ish2 ish2  0     cparasitic c=10f
-xw_ish3 ish3  0     cparasitic c=10f
-xw_ish4 ish4  0     cparasitic c=10f
-xw_ref1 vref1 0     cparasitic c=15f
-xw_ref2 vref2 0     cparasitic c=15f
-xw_ref3 vref3 0     cparasitic c=15f
-xw_ref4 vref4 0     cparasitic c=15f
-
-rsrc1   src   in1   2k
-rsrc2   src   in2   2k
-rsrc3   src   in3   2k
-rsrc4   src   in4   2k
-
-* ------------------------------------------------------------------------------
-* Loops and probes
-* ------------------------------------------------------------------------------
-
-* differentiator, SRST low
-xdiff   in1   open ish1 vref1 y1  x1  d1   d1   e1   o1   o1   vdd 0 shaper_open
-vinj1   x1    y1   dc 0 ac 0
-iinj1   0     x1   dc 0 ac 0
-
-* differentiator, SRST high
-xreset  in2   closed ish2 vref2 y2  x2  d2   d2   e2   o2   o2   vdd 0 shaper_open
-vinj2   x2    y2   dc 0 ac 0
-iinj2   0     x2   dc 0 ac 0
-
-* first integrator
-xint1   in3   open ish3 vref3 s3  s3  d3   x3   y3   o3   o3   vdd 0 shaper_open
-vinj3   x3    y3   dc 0 ac 0
-iinj3   0     x3   dc 0 ac 0
-
-* second integrator
-xint2   in4   open ish4 vref4 s4  s4  d4   d4   e4   x4   y4   vdd 0 shaper_open
-vinj4   x4    y4   dc 0 ac 0
-iinj4   0     x4   dc 0 ac 0
-
-.control
-set num_threads=1
-
-* ------------------------------------------------------------------------------
-* Voltage injection, then current injection (Tian's method)
-* ------------------------------------------------------------------------------
-
-alter vinj1 ac = 1
-alter vinj2 ac = 1
-alter vinj3 ac = 1
-alter vinj4 ac = 1
-ac dec 20 1k 1g
-let tv1 = -v(y1)/v(x1)
-let tv2 = -v(y2)/v(x2)
-let tv3 = -v(y3)/v(x3)
-let tv4 = -v(y4)/v(x4)
-
-alter vinj1 ac = 0
-alter vinj2 ac = 0
-alter vinj3 ac = 0
-alter vinj4 ac = 0
-alter iinj1 ac = 1
-alter iinj2 ac = 1
-alter iinj3 ac = 1
-alter iinj4 ac = 1
-ac dec 20 1k 1g
-
-* ------------------------------------------------------------------------------
-* Phase margins
-* ------------------------------------------------------------------------------
-
-let ti1 = i(vinj1)/(1 - i(vinj1))
-let ti2 = i(vinj2)/(1 - i(vinj2))
-let ti3 = i(vinj3)/(1 - i(vinj3))
-let ti4 = i(vinj4)/(1 - i(vinj4))
-let t1 = (ac1.tv1*ti1 - 1)/(ac1.tv1 + ti1 + 2)
-let t2 = (ac1.tv2*ti2 - 1)/(ac1.tv2 + ti2 + 2)
-let t3 = (ac1.tv3*ti3 - 1)/(ac1.tv3 + ti3 + 2)
-let t4 = (ac1.tv4*ti4 - 1)/(ac1.tv4 + ti4 + 2)
-let mag1 = mag(t1)
-let mag2 = mag(t2)
-let mag3 = mag(t3)
-let mag4 = mag(t4)
-let phase1 = 180 + 180/pi*cph(t1)
-let phase2 = 180 + 180/pi*cph(t2)
-let phase3 = 180 + 180/pi*cph(t3)
-let phase4 = 180 + 180/pi*cph(t4)
-
-meas ac differentiator_margin_deg find phase1 when mag1=1 fall=1
-meas ac srst_shaper_margin_deg    find phase2 when mag2=1 fall=1
-meas ac integrator1_margin_deg    find phase3 when mag3=1 fall=1
-meas ac integrator2_margin_deg    find phase4 when mag4=1 fall=1
-
-* A failed measure leaves its vector undefined, so the least is not printed.
-let low12 = (differentiator_margin_deg + srst_shaper_margin_deg - abs(differentiator_margin_deg - srst_shaper_margin_deg))/2
-let low34 = (integrator1_margin_deg + integrator2_margin_deg - abs(integrator1_margin_deg - integrator2_margin_deg))/2
-let shaper_margin_deg = (low12 + low34 - abs(low12 - low34))/2
-print shaper_margin_deg
-.endc
-
-.end

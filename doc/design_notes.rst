@@ -1,0 +1,165 @@
+=========================
+decayshaper design notes
+=========================
+
+Each note records a design failure met while the first cut was built, with
+its cause and the fix that was taken. The notes are grouped by block.
+
+1. Charge-sensitive amplifier
+=============================
+
+1.1 Input gate current reversed at fast_hot
+   An NMOS booster referred to VSS held the fold node 0.8 V below the input.
+   Gate-to-drain tunnelling then reversed the input's net gate current to
+   -1.3 nA, which the reset transistor cannot carry, and OUT went to 1.23 V.
+   The booster is now a PMOS referred to VDD, so the fold node follows the
+   input's DC voltage 0.2 to 0.3 V below it.
+
+1.2 Plain diode replica sat low
+   A diode-connected reset replica sat 11 mV below the input's DC voltage
+   because of drain-induced barrier lowering, which cut I_A0 by about a
+   third. The replica is now a 1/200 copy of the amplifier in unity feedback
+   whose cascode shares the main cascode gate.
+
+1.3 Loop probe at the output saw a second path
+   With the probe at the CSA output, the shared cascode gate made a second
+   path through the replica to the reset gate, and the broken circuit kept a
+   local loop with a gain of about 7. The charge loop is broken at the
+   amplifier input instead.
+
+1.4 Oversized booster input
+   A 40u/8u booster input put 320 um2 of gate on the fold node, which gave a
+   booster margin of -22 degrees and a 17 dB peak near 150 MHz in the charge
+   loop. The booster input is 15u/3u.
+
+1.5 Booster in triode
+   A 10u/2u booster with an L 0.13u cascode (VGS 0.49 V) had 0.19 V across it
+   and a gain of 1.7. The cascode is longer, with a lower VGS.
+
+1.6 Mirror finger widths
+   At equal bias the kit's PMOS carries 2.8 times the current per um in a
+   9 um finger as in a 30 um one, so a replica load ran 2.7 times high.
+   Every mirrored device keeps its reference's finger width.
+
+1.7 Bias port left open
+   A port slip in csa_bias left ICSAN unconnected and the amplifier off. The
+   port map was corrected.
+
+1.8 Reference noise through the mirrors
+   The first whole-channel noise run gave an ENC of 2100 e-. The reference's
+   noise and the CSA's own mirror diodes reach the input through the fold
+   sink and the load, mirrored by up to 130. The mirror gates are filtered,
+   with a bypass that is closed while SRST is high so that wake-up stays
+   fast.
+
+1.9 SRST switch could not pass the input level
+   An NMOS SRST switch with its gate at VDD does not conduct between nodes
+   at 0.8 to 1.2 V, so after power-down the CSA output stayed at the rail
+   and IN never returned to its operating point. The switch must be a
+   transmission gate.
+
+2. Shaper
+=========
+
+2.1 MOS capacitor terminals swapped
+   The integrator's MOS capacitor was wired with its gate to VSS, so it
+   conducted and held the first integrator at 0.35 V. The terminal order was
+   corrected.
+
+2.2 Loads in triode
+   PMOS loads of 2u/8u needed a VSG of 0.74 V and pushed the input pair into
+   triode. They were widened to 8u/8u.
+
+2.3 Systematic offset from drain sensitivity
+   The NMOS drain sensitivity gave 4 to 5 mV of offset in five-transistor
+   cells and 12 mV in the divided cell. Every cell is symmetric, with a
+   cascoded turnaround biased from a stacked diode.
+
+2.4 Tail currents high
+   Uncascoded tails at a VDS of 0.4 V against the diode's 0.14 V carried 30%
+   more than the unit current. The tails are cascoded from a stacked diode
+   on ISH.
+
+2.5 Positive feedback after a rewiring
+   Rewiring the OTA as a symmetric cell inverted its output and pinned OUT at
+   1.12 V. The output mirror sides were swapped.
+
+2.6 PMOS capacitor in depletion
+   A PMOS gate capacitor over a grounded well is in depletion at 0.58 V and
+   changes 11% per 0.1 V, which made tau wrong and nonlinear. The integrator
+   capacitors are inverted NMOS gates, which change about 3% per 0.1 V and
+   still move against rppd across process.
+
+2.7 Margin with the Cfb switch closed
+   A plain switch with 0.6 Mohm in series gave 31.5 degrees with SRST
+   closed. The switch closes onto 4 Mohm of rhigh with two opposed diodes
+   across it, and the OTA's mirror devices are smaller.
+
+2.8 Noise analysis after a transient
+   After a transient the operating point failed to converge, and a save list
+   left the noise plot empty. The noise analysis runs first, and the save
+   list is set afterwards.
+
+2.9 Divided cell short of current
+   With W=5u the core of the divided transconductor ran well under its
+   current and Gm fell short. The core was widened to W=10u and tau was
+   recentred from the simulated peak.
+
+2.10 Feedback transconductor noise
+   The divided feedback transconductor, whose output mirrors divide by 10,
+   has an excess noise factor of about 10 and gave 3.4 mV rms at the shaper
+   output, about 220 e-.
+
+3. Reference and follower
+=========================
+
+3.1 DIBL in the core
+   Without a cascode, the VDS of the K device followed VDD, and DIBL at L 2u
+   moved I_unit by 5.8% over the supply range. A cascode holds its VDS.
+
+3.2 Leakage in power-down
+   The sg13_lv NMOS unit device still carries about 20% of its current with
+   its gate at zero at fast_hot. A PMOS header opens every PMOS in the
+   reference in power-down.
+
+3.3 Slow IRST stack
+   A 1/2000 mirror built as a 25-device series stack took more than 10 us to
+   settle because of its internal nodes. IRST is now two mirror stages of
+   1/41 and 1/50 built from identical small devices.
+
+3.4 IRST moved against U_T/R
+   An exponential source-shift divider multiplied the core's corner error by
+   its exponent and gave 0.60, 0.51 and 0.39 nA where 0.39, 0.50 and 0.66 nA
+   were wanted. The two-stage mirror follows I_unit within 7%.
+
+3.5 Unit diode out of saturation
+   The unit diode sat at a VDS equal to its VGS, about 2.4 U_T at fast_hot,
+   so K_eff moved with corner and I_unit reached 1.46 times typical against
+   1.31. The unit device and the K device are cascoded from one node and the
+   unit's gate is driven by a source follower from its drain, which holds
+   VDS near 0.3 V.
+
+3.6 Mirror cells and DIBL
+   NMOS mirror cells gave 1.16 uA each with 0.3 V more VDS than their diode.
+   They are cascoded from VREF.
+
+3.7 Follower baseline spread
+   The 20u/0.5u follower at 20 uA gave a baseline of 0.235 to 0.414 V across
+   corners. A 20u/2u follower at 10 uA cuts the spread of its VGS to 0.09 V.
+
+4. Sequencer and benches
+========================
+
+4.1 Flops unknown at the start of a co-simulation
+   When PD is high from the first instant, Icarus sees no rising edge and
+   the flops stay unknown, so SRST and READY drove mid-rail levels into the
+   analog part. A failed operating-point search that falls back to source
+   stepping also clocks the logic before the transient starts, and SRST then
+   opened nine clock edges after PD fell. The channel bench drops PD for
+   1 ns at 200 ns, after the operating point, which clears the flops as a
+   real PD assertion would.
+
+4.2 Frozen operating-point values in a DC sweep
+   The OSDI devices keep their operating-point values (gm, gds, Cgg) frozen
+   through a dc sweep, which gave flat gm/ID tables. The table script runs
+   an operating point at each gate voltage.
