@@ -12,10 +12,13 @@ KIT_CELLS := sg13g2_lgcp_1
 RTL       := rtl/wake_sequencer.sv
 TB        := tb/channel_stub.sv tb/wake_sequencer_tb.sv
 
-.PHONY: all rtl tables logic-bench channel pulse noise loop startup bench \
-        unit signoff test pending plots crossings clean
+.PHONY: all setup rtl tables logic-bench channel pulse noise loop startup \
+        unit signoff test pending clean
 
 all: rtl tables
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy matplotlib
 
 # ------------------------------------------------------------------------------
 # Build
@@ -43,9 +46,9 @@ logic-bench: build/rtl/wake_sequencer_tb.vvp
 	vvp -n build/rtl/wake_sequencer_tb.vvp | tee build/rtl/logic.log
 	@grep -q '^failures = ' build/rtl/logic.log || { echo "logic-bench: the testbench printed no result" >&2; exit 1; }
 
-channel: rtl
+channel: setup rtl
 	signoff sim $(CONFIG) channel --corner $(CORNER)
-	$(PYTHON) scripts/plot_channel.py build/signoff/decayshaper/spec/channel/$(CORNER) doc/plots/channel.png
+	$(PYTHON) scripts/plot_channel.py build/signoff/decayshaper.sim.channel/spec/channel/$(CORNER) doc/plots/channel.png
 
 pulse noise loop startup: rtl
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
@@ -54,7 +57,7 @@ pulse noise loop startup: rtl
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-unit:
+unit: setup
 	$(PYTHON) -m pytest -q tests
 
 pending:
@@ -62,6 +65,7 @@ pending:
 	@grep -v '^#' signoff/pending | sed '/^$$/d'
 
 signoff: rtl
+	mkdir -p build
 	signoff run $(CONFIG) | tee build/signoff.log
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1
 

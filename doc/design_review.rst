@@ -90,7 +90,8 @@ with its failing case, the fix taken into the plan and the run that covers it.
 =====================
 
 A second reading of the plan against the specification gave the cases below.
-Each was checked on the first-cut circuits where a short run could show it.
+Each was checked on the first-cut circuits with the shortest run that could
+show it, and each that held is covered by a row or listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -117,26 +118,25 @@ Each was checked on the first-cut circuits where a short run could show it.
      - high
      - A switch across Cfb is closed by SRST, so that the differentiator is
        restored before SRST opens.
-     - shaper loop margin with the switch closed, channel bench
+     - channel bench from a power-down operating point, loop bench
+       (srst_shaper_margin_deg)
    * - 12
      - The peaking-time budget has no room for mismatch of the reference,
        and the mismatch rows run at typical only, where the limit is far.
      - medium
-     - Open: the mismatch term and runs at slow_cold and fast_hot are listed
-       in signoff/pending.
-     - pulse bench mismatch samples
+     - The mismatch samples also run at slow_cold and fast_hot.
+     - pulse bench, row peaking_mismatch_corners
    * - 13
      - No bench reports the reset decay constant, and 15% of reset-pair
        mismatch puts tau_f outside 5 to 20 us at fast_hot.
      - medium
-     - Open: tau_f is reported by the CSA's design bench, and a row of the
-       project's own is listed in signoff/pending.
-     - CSA design bench (tau_f_us)
+     - The pulse bench reports tau_f from the CSA output's tail, held at
+       every corner and in every mismatch sample.
+     - pulse bench, rows reset_decay and reset_decay_mismatch
    * - 14
      - With PD low during a supply ramp the sequencer can power up in READY
        with the CSA never reset, and its clock is gated off there.
      - medium
-     - PD must be held high until VDD and DVDD are valid (datasheet, ports).
-       A power-on clear and a whole-channel supply ramp are listed in
-       signoff/pending.
-     - startup bench supply ramp (reference only)
+     - PD must be held high until VDD and DVDD are valid. A power-on clear
+       and a whole-channel supply ramp are listed in signoff/pending.
+     - open (supply_ramp in signoff/pending)

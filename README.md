@@ -27,6 +27,25 @@ The table gives every binding row at the three sign-off corners. Every figure
 comes from the schematic (no block is drawn yet) and was made by the run named
 in its column. RESULTS_TABLE
 
+## Ports
+
+The channel top `decayshaper` has the ports below. PD must be held high until
+VDD and DVDD are both valid, because the sequencer's flops are cleared by PD
+alone and can otherwise power up in any state.
+
+| Port | Direction | Description |
+|---|---|---|
+| IN | analog in | collection electrode, DC-coupled, 2 to 8 pF |
+| OUT | analog out | shaped pulse, positive for electrons, 2 pF load |
+| PD | digital in | power-down, high is off; acts on the reference and clears the sequencer |
+| CLK | digital in | sequencer clock, 10 MHz, may run or stop at any time |
+| READY | digital out | high once baseline and gain have settled after PD falls |
+| VDD, VSS | supply | analog supply, 1.08 to 1.32 V |
+| DVDD, DVSS | supply | sequencer supply, at the same voltage as VDD |
+
+The analog part `decayshaper_analog` has the ports IN, OUT, PD, SRST, VDD and
+VSS. SRST high holds the CSA and the differentiator in reset.
+
 ## Set-up and use
 
 The project needs the tools of the `chip` machine image: ngspice 45 with
