@@ -32,8 +32,7 @@ rref_supply supply_ref vdd_ref 1
 * ------------------------------------------------------------------------------
 * The operating point is taken in power-down, as after a long drift gap. PD
 * drops for 1 ns at 200 ns so that the sequencer's flops, which clear on PD's
-* rising edge in simulation, start from a defined state whatever the
-* operating-point search did to them.
+* rising edge in simulation, start from a defined state.
 vpd    pd_src  0 pwl(0 {dvdd} 200n {dvdd} {200n+edge} 0 {201n+edge} 0 {201n+2*edge} {dvdd} {t_release} {dvdd} {t_release+edge} 0)
 rpd    pd_src  pd 50
 vclk   clk_src 0 pulse(0 {dvdd} 23n {edge} {edge} {50n-edge} 100n)

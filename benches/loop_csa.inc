@@ -1,15 +1,15 @@
 * ------------------------------------------------------------------------------
-* loop_csa.inc  loop gains of the csa and its cascode booster
+* loop_csa.inc  loop gains of the csa and its cascode boosters
 * ------------------------------------------------------------------------------
 
 * ------------------------------------------------------------------------------
 * Supplies and control pins
 * ------------------------------------------------------------------------------
-* Three copies of the csa, each with its own bias block, share the supply: A has
+* Four copies of the csa, each with its own bias block, share the supply: A has
 * the probe in the charge loop, S the same with SRST closed, B the probe in the
-* booster loop. The charge loop is broken at the amplifier input, where it meets
-* the second path from the output through the cascode gate and the input
-* replica to the reset gate.
+* fold booster loop and L the probe in the load booster loop. The charge loop
+* is broken at the amplifier input, where it meets the second path from the
+* output through the cascode gate and the input replica to the reset gate.
 
 vvdd    VDD     0       {vdd}
 vvss    VSS     0       0
@@ -26,10 +26,10 @@ xbuf_hi SRSTHI  HIGH    VDD VSS  sg13g2_buf_1
 xref_a    PD ICSAN_A ICSAP_A IRST_A ISH_A ISF_A VREF_A VDD VSS    bias
 xish_a    ISH_A ISH_A VSS VSS  sg13_lv_nmos w=20u l=2u
 xisf_a    ISF_A ISF_A VSS VSS  sg13_lv_nmos w=4u l=1u
-xbias_a   ICSAN_A PB_A ICSAP_A NF_A PF_A SRSTLOW SRSTB_A VDD VSS    csa_bias
-xamp_a    GATE_A OUT_A CG_A NF_A PF_A ICSAP_A VDD VSS               csa_amp
-xrep_a    CG_A NF_A PF_A ICSAP_A VR_A VDD VSS                       csa_replica
-xfb_a     IN_A OUT_A SRSTLOW SRSTB_A VR_A IRST_A NF_A VDD VSS       csa_feedback
+xbias_a   ICSAN_A PB_A ICSAP_A NF_A PF_A NS_A SRSTLOW SRSTB_A VDD VSS  csa_bias
+xamp_a    GATE_A OUT_A CG_A NF_A PF_A VDD VSS                          csa_amp
+xrep_a    CG_A NF_A PF_A ICSAP_A VR_A VDD VSS                          csa_replica
+xfb_a     IN_A OUT_A SRSTLOW SRSTB_A VR_A IRST_A NF_A NS_A VDD VSS     csa_feedback
 vprobe_a  IN_A  GATE_A  dc 0 ac 0
 iprobe_a  0     IN_A    dc 0 ac 0
 cdet_a    IN_A  VSS     {cdet}
@@ -44,10 +44,10 @@ xw_a      OUT_A VSS     cparasitic c=30f
 xref_s    PD ICSAN_S ICSAP_S IRST_S ISH_S ISF_S VREF_S VDD VSS    bias
 xish_s    ISH_S ISH_S VSS VSS  sg13_lv_nmos w=20u l=2u
 xisf_s    ISF_S ISF_S VSS VSS  sg13_lv_nmos w=4u l=1u
-xbias_s   ICSAN_S PB_S ICSAP_S NF_S PF_S SRSTHI SRSTB_S VDD VSS     csa_bias
-xamp_s    GATE_S OUT_S CG_S NF_S PF_S ICSAP_S VDD VSS               csa_amp
-xrep_s    CG_S NF_S PF_S ICSAP_S VR_S VDD VSS                       csa_replica
-xfb_s     IN_S OUT_S SRSTHI SRSTB_S VR_S IRST_S NF_S VDD VSS        csa_feedback
+xbias_s   ICSAN_S PB_S ICSAP_S NF_S PF_S NS_S SRSTHI SRSTB_S VDD VSS   csa_bias
+xamp_s    GATE_S OUT_S CG_S NF_S PF_S VDD VSS                          csa_amp
+xrep_s    CG_S NF_S PF_S ICSAP_S VR_S VDD VSS                          csa_replica
+xfb_s     IN_S OUT_S SRSTHI SRSTB_S VR_S IRST_S NF_S NS_S VDD VSS      csa_feedback
 vprobe_s  IN_S  GATE_S  dc 0 ac 0
 iprobe_s  0     IN_S    dc 0 ac 0
 cdet_s    IN_S  VSS     {cdet}
@@ -56,23 +56,44 @@ vvirt_s   VIRT_S VSS    0.55
 xw_s      OUT_S VSS     cparasitic c=30f
 
 * ------------------------------------------------------------------------------
-* Booster loop
+* Fold booster loop
 * ------------------------------------------------------------------------------
 
 xref_b    PD ICSAN_B ICSAP_B IRST_B ISH_B ISF_B VREF_B VDD VSS    bias
 xish_b    ISH_B ISH_B VSS VSS  sg13_lv_nmos w=20u l=2u
 xisf_b    ISF_B ISF_B VSS VSS  sg13_lv_nmos w=4u l=1u
-xbias_b   ICSAN_B PB_B ICSAP_B NF_B PF_B SRSTLOW SRSTB_B VDD VSS    csa_bias
-xcore_b   IN_B OUT_B FOLD_B CG_B NF_B PF_B ICSAP_B VDD VSS          csa_core
-xboost_b  FOLD_B BOOST_B NF_B VDD VSS                               csa_booster
-xrep_b    CG_B NF_B PF_B ICSAP_B VR_B VDD VSS                       csa_replica
-xfb_b     IN_B OUT_B SRSTLOW SRSTB_B VR_B IRST_B NF_B VDD VSS       csa_feedback
+xbias_b   ICSAN_B PB_B ICSAP_B NF_B PF_B NS_B SRSTLOW SRSTB_B VDD VSS  csa_bias
+xcore_b   IN_B OUT_B FOLD_B CG_B LOADC_B PG_B NF_B PF_B VDD VSS        csa_core
+xboost_b  FOLD_B BOOST_B NF_B VDD VSS                                  csa_booster
+xlboost_b LOADC_B PG_B NF_B VDD VSS                                    csa_load_booster
+xrep_b    CG_B NF_B PF_B ICSAP_B VR_B VDD VSS                          csa_replica
+xfb_b     IN_B OUT_B SRSTLOW SRSTB_B VR_B IRST_B NF_B NS_B VDD VSS     csa_feedback
 vprobe_b  BOOST_B CG_B  dc 0 ac 0
 iprobe_b  0     BOOST_B dc 0 ac 0
 cdet_b    IN_B  VSS     {cdet}
 xcd_b     OUT_B VIRT_B  cap_cmim w=28.3u l=28.3u
 vvirt_b   VIRT_B VSS    0.55
 xw_b      OUT_B VSS     cparasitic c=30f
+
+* ------------------------------------------------------------------------------
+* Load booster loop
+* ------------------------------------------------------------------------------
+
+xref_l    PD ICSAN_L ICSAP_L IRST_L ISH_L ISF_L VREF_L VDD VSS    bias
+xish_l    ISH_L ISH_L VSS VSS  sg13_lv_nmos w=20u l=2u
+xisf_l    ISF_L ISF_L VSS VSS  sg13_lv_nmos w=4u l=1u
+xbias_l   ICSAN_L PB_L ICSAP_L NF_L PF_L NS_L SRSTLOW SRSTB_L VDD VSS  csa_bias
+xcore_l   IN_L OUT_L FOLD_L CG_L LOADC_L PG_L NF_L PF_L VDD VSS        csa_core
+xboost_l  FOLD_L CG_L NF_L VDD VSS                                     csa_booster
+xlboost_l LOADC_L BOOST_L NF_L VDD VSS                                 csa_load_booster
+xrep_l    CG_L NF_L PF_L ICSAP_L VR_L VDD VSS                          csa_replica
+xfb_l     IN_L OUT_L SRSTLOW SRSTB_L VR_L IRST_L NF_L NS_L VDD VSS     csa_feedback
+vprobe_l  BOOST_L PG_L  dc 0 ac 0
+iprobe_l  0     BOOST_L dc 0 ac 0
+cdet_l    IN_L  VSS     {cdet}
+xcd_l     OUT_L VIRT_L  cap_cmim w=28.3u l=28.3u
+vvirt_l   VIRT_L VSS    0.55
+xw_l      OUT_L VSS     cparasitic c=30f
 
 * ------------------------------------------------------------------------------
 * Wire loads between the blocks
@@ -87,21 +108,27 @@ xw_irst_s  IRST_S  VSS cparasitic c=10f
 xw_icsan_b ICSAN_B VSS cparasitic c=10f
 xw_icsap_b ICSAP_B VSS cparasitic c=10f
 xw_irst_b  IRST_B  VSS cparasitic c=10f
+xw_icsan_l ICSAN_L VSS cparasitic c=10f
+xw_icsap_l ICSAP_L VSS cparasitic c=10f
+xw_irst_l  IRST_L  VSS cparasitic c=10f
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option method=gear reltol=1e-3
 
-* At slow_cold the operating point with SRST open needs the transient
-* fallback, whose default 10 us leaves the 30 us mirror filters unsettled and
-* the charge loops at the rail. One millisecond settles them.
-optran 1 1 1 1u 1m 0
-save v(in_a) v(gate_a) v(out_a) i(vprobe_a) v(in_s) i(vprobe_s) v(boost_b) i(vprobe_b)
+* The operating point uses reltol 1e-3, because at slow_cold it fails at
+* 1e-4 with the shaper's loops in the same deck. Where it still falls back
+* to a transient, the default 10 us would leave the 30 us mirror filters
+* unsettled and the charge loops at the rail, so the fallback runs for 1 ms
+* with the supplies ramped over 10 us.
+optran 1 1 1 0.1u 1m 10u
+save v(in_a) v(gate_a) v(out_a) i(vprobe_a) v(in_s) i(vprobe_s) v(boost_b) i(vprobe_b) v(boost_l) i(vprobe_l)
 
 * voltage injection
 alter vprobe_a acmag=1
 alter vprobe_s acmag=1
 alter vprobe_b acmag=1
+alter vprobe_l acmag=1
 ac dec 40 1 10g
 set csa_voltage = $curplot
 let gain = db(v(out_a)/v(gate_a))
@@ -110,9 +137,11 @@ let gain = db(v(out_a)/v(gate_a))
 alter vprobe_a acmag=0
 alter vprobe_s acmag=0
 alter vprobe_b acmag=0
+alter vprobe_l acmag=0
 alter iprobe_a acmag=1
 alter iprobe_s acmag=1
 alter iprobe_b acmag=1
+alter iprobe_l acmag=1
 ac dec 40 1 10g
 set csa_current = $curplot
 
@@ -120,12 +149,15 @@ set csa_current = $curplot
 let loop_a = -1/(1 - 1/(2*({$csa_voltage}.i(vprobe_a)*{$csa_current}.v(in_a) - {$csa_voltage}.v(in_a)*{$csa_current}.i(vprobe_a)) + {$csa_voltage}.v(in_a) + {$csa_current}.i(vprobe_a)))
 let loop_s = -1/(1 - 1/(2*({$csa_voltage}.i(vprobe_s)*{$csa_current}.v(in_s) - {$csa_voltage}.v(in_s)*{$csa_current}.i(vprobe_s)) + {$csa_voltage}.v(in_s) + {$csa_current}.i(vprobe_s)))
 let loop_b = -1/(1 - 1/(2*({$csa_voltage}.i(vprobe_b)*{$csa_current}.v(boost_b) - {$csa_voltage}.v(boost_b)*{$csa_current}.i(vprobe_b)) + {$csa_voltage}.v(boost_b) + {$csa_current}.i(vprobe_b)))
+let loop_l = -1/(1 - 1/(2*({$csa_voltage}.i(vprobe_l)*{$csa_current}.v(boost_l) - {$csa_voltage}.v(boost_l)*{$csa_current}.i(vprobe_l)) + {$csa_voltage}.v(boost_l) + {$csa_current}.i(vprobe_l)))
 let mag_a = db(loop_a)
 let mag_s = db(loop_s)
 let mag_b = db(loop_b)
+let mag_l = db(loop_l)
 let phase_a = 180 + cph(loop_a)*180/pi
 let phase_s = 180 + cph(loop_s)*180/pi
 let phase_b = 180 + cph(loop_b)*180/pi
+let phase_l = 180 + cph(loop_l)*180/pi
 let index = vector(length(mag_a))
 let last = length(mag_a) - 1
 
@@ -138,10 +170,30 @@ if k < last
     print phase_margin_deg
   end
 end
+let fold_booster_margin_deg = -1e30
 let k = vecmax((mag_b gt 0)*index)
 if k < last
   if mag_b[0] > 0
-    let booster_margin_deg = phase_b[k] + (phase_b[k+1] - phase_b[k])*mag_b[k]/(mag_b[k] - mag_b[k+1])
+    let fold_booster_margin_deg = phase_b[k] + (phase_b[k+1] - phase_b[k])*mag_b[k]/(mag_b[k] - mag_b[k+1])
+    print fold_booster_margin_deg
+  end
+end
+let load_booster_margin_deg = -1e30
+let k = vecmax((mag_l gt 0)*index)
+if k < last
+  if mag_l[0] > 0
+    let load_booster_margin_deg = phase_l[k] + (phase_l[k+1] - phase_l[k])*mag_l[k]/(mag_l[k] - mag_l[k+1])
+    print load_booster_margin_deg
+  end
+end
+
+* booster figure, the lesser of the two loops
+if fold_booster_margin_deg > -1e29
+  if load_booster_margin_deg > -1e29
+    let booster_margin_deg = fold_booster_margin_deg
+    if load_booster_margin_deg < fold_booster_margin_deg
+      let booster_margin_deg = load_booster_margin_deg
+    end
     print booster_margin_deg
   end
 end

@@ -7,8 +7,15 @@
 * ------------------------------------------------------------------------------
 * ICSAN enters at NB and ICSAP leaves at PC. ICSAP is sunk through a resistor
 * below the reference cascode, so PC sits I*R (0.24 V) under PB and the load
-* transistors keep about 0.19 V of drain voltage. I*R follows U_T because the
-* current is U_T/R of the same rppd.
+* reference and the replica load keep about 0.19 V of drain voltage. I*R
+* follows U_T because the current is U_T/R of the same rppd.
+* Every NMOS copy of the sink reference has rppd source degeneration of 0.1 V,
+* scaled by width from the reference resistor. It divides the fold sink's gm
+* by 2.2, and with it the sink's own noise and all noise on NF, which at 1 us
+* shaping came mostly from the reference and the filter resistor.
+* Keep the drop and the gate area on NF small. The reference charges NF
+* through R + 1/gm during wake-up, and 0.15 V of drop, or a 19 pF filter
+* capacitor, left IN 0.2 to 1.3 mV off when SRST opened.
 * Mirrored transistors keep the finger width of their reference. At equal bias
 * the kit's PMOS carries 2.8 times the current per micron in a 9 um finger as
 * in a 30 um one.
@@ -16,16 +23,18 @@
 * of load gates slewed from VDD for 2 us after power-down and were still 6 to
 * 17 mV off when SRST opened, which the filter then held for 40 us.
 
-.subckt csa_bias NB PB PC NF PF SRST SRSTB VDD VSS
+.subckt csa_bias NB PB PC NF PF NS SRST SRSTB VDD VSS
 
 * sink reference
-xnref   NB    NB    VSS   VSS  sg13_lv_nmos w=3u l=1u                $ 10 uA, gm/ID 12 from the gm/ID table, unit of the fold sink
+xnref   NB    NB    NS    VSS  sg13_lv_nmos w=3u l=1u                $ 10 uA, gm/ID 12 from the gm/ID table, unit of the fold sink
+xrnref  NS    VSS   VSS        rppd w=0.5u l=19.2u                   $ 10 kohm, 0.1 V of source degeneration at 10 uA
 
 * load reference
 xpref   ANODE PB    VDD   VDD  sg13_lv_pmos w=30u l=2u ng=6 m=9      $ 45 uA, gm/ID 17, nine units of the load
 xpcref  PB    PC    ANODE VDD  sg13_lv_pmos w=20u l=2u ng=4 m=9      $ nine units of the load cascode
 xrcas   PB    PC    VSS        rppd w=0.5u l=96u                     $ 49 kohm, 0.24 V at 5 uA
-xpsink  PB    NF    VSS   VSS  sg13_lv_nmos w=3u l=1u m=4            $ four units of the fold sink
+xpsink  PB    NF    PSRC  VSS  sg13_lv_nmos w=3u l=1u m=4            $ four units of the fold sink
+xrpsink PSRC  VSS   VSS        rppd w=2u l=19.2u                     $ four units of the reference resistor
 
 * The fold sink, the load and the booster and replica copies take their gates
 * from NF and PF through RC filters, which keep the noise of the reference and
@@ -42,7 +51,7 @@ xcnf    NF    VSS   cap_cmim w=80u l=80u                             $ 9.6 pF
 xsnf    NB    SRST  NF    VSS  sg13_lv_nmos w=2u l=0.13u             $ bypass
 
 * load gate filter
-xrpf    PB    PF    VSS        rhigh w=0.5u l=540u                   $ 1.6 Mohm, same time constant with the 23 pF load gates
+xrpf    PB    PF    VSS        rhigh w=0.5u l=540u                   $ 1.6 Mohm into the 23 pF of load gates
 xspf    PB    SRSTB PF    VDD  sg13_lv_pmos w=16u l=0.13u            $ bypass, wide for 0.6 V at slow_cold
 
 * bypass drive
@@ -57,20 +66,21 @@ xw_pf   PF    VSS   cparasitic c=10f
 * Amplifier core
 * ------------------------------------------------------------------------------
 
-.subckt csa_core IN OUT FOLD CG NB PB PC VDD VSS
+.subckt csa_core IN OUT FOLD CG LOADC PG NB PB VDD VSS
 
 * input
 xinput  FOLD  IN    VDD   VDD  sg13_lv_pmos w=1000u l=0.15u ng=200   $ 150 um2 for flicker, gm/ID 20 at 0.98 mA gives 20 mS
 
 * fold sink
-xsink   FOLD  NB    VSS   VSS  sg13_lv_nmos w=3u l=1u m=120          $ 1.28 mA, gm/ID 12 keeps its noise below the input's
+xsink   FOLD  NB    SSINK VSS  sg13_lv_nmos w=3u l=1u m=120          $ 1.25 mA, gm/ID 12, 6.7 mS with the degeneration
+xrsrc   SSINK VSS   VSS        rppd w=20u l=6.1u                     $ 82 ohm, 1/120 of the reference resistor
 
 * regulated cascode
 xcasc   OUT   CG    FOLD  VSS  sg13_lv_nmos w=480u l=1u ng=48        $ 0.3 mA, gm/ID 21, L 1u for gm/gds 20 and low Vgs
 
 * load
 xload   LOADC PB    VDD   VDD  sg13_lv_pmos w=30u l=2u ng=6 m=60     $ 0.3 mA, 60 units, L 2u for gm/gds 76
-xloadc  OUT   PC    LOADC VDD  sg13_lv_pmos w=20u l=2u ng=4 m=60     $ cascode, gm/gds 98
+xloadc  OUT   PG    LOADC VDD  sg13_lv_pmos w=20u l=1u ng=4 m=60     $ boosted cascode, L 1u for 0.13 V of saturation
 
 * compensation
 xccomp  OUT   VSS   cap_cmim w=10u l=10u                             $ 150 fF beside the 1.2 pF shaper load
@@ -82,26 +92,40 @@ xw_fold FOLD  VSS   cparasitic c=30f
 .ends csa_core
 
 * ------------------------------------------------------------------------------
-* Booster
+* Boosters
 * ------------------------------------------------------------------------------
-* The booster is a PMOS referred to VDD, so the fold node follows the input's
-* DC voltage over the corners. An NMOS booster referred to VSS left the fold
-* node 0.8 V under the input at fast_hot, where the gate-to-drain tunnelling
-* reversed the input gate current and the reset transistor lost the output.
+* The fold booster is a PMOS referred to VDD, so the fold node follows the
+* input's DC voltage over the corners. An NMOS booster referred to VSS left the
+* fold node 0.8 V under the input at fast_hot, where the gate-to-drain
+* tunnelling reversed the input gate current and the reset transistor lost the
+* output.
 
 .subckt csa_booster FOLD CG NB VDD VSS
-xbin    CG    FOLD  VDD   VDD  sg13_lv_pmos w=30u l=3u ng=10         $ gm/ID 6, Vsg puts the fold node 0.24 V under the input
-xbsink  CG    NB    VSS   VSS  sg13_lv_nmos w=3u l=4u m=10           $ 42 uA, twice the current halves the booster's noise power
+xbin    CG    FOLD  VDD   VDD  sg13_lv_pmos w=60u l=3u ng=20         $ gm/ID 6, Vsg puts the fold node 0.27 V under the input
+xbsink  CG    NB    BSRC  VSS  sg13_lv_nmos w=3u l=2u m=16           $ 86 uA, each doubling halves the booster's noise power
+xrbsrc  BSRC  VSS   VSS        rppd w=4u l=19.2u                     $ 0.1 V like the fold sink, for gain and less noise
 xw_cg   CG    VSS   cparasitic c=5f
 .ends csa_booster
+
+* The load booster holds the load drain at its own Vsg under VDD.
+* At fast_hot only 0.33 V lies between the output and VDD, which left the
+* unregulated load cascode in triode and the open-loop gain at 59 dB.
+
+.subckt csa_load_booster LOADC PG NB VDD VSS
+xlbin   PG    LOADC VDD   VDD  sg13_lv_pmos w=400u l=0.3u ng=40      $ deep weak inversion, Vsg 0.16 to 0.34 V over the corners
+xlbsink PG    NB    LSRC  VSS  sg13_lv_nmos w=3u l=4u                $ 4 uA, one booster sink unit
+xrlbsrc LSRC  VSS   VSS        rppd w=0.5u l=44.7u                   $ 0.1 V like the fold sink
+xw_pg   PG    VSS   cparasitic c=5f
+.ends csa_load_booster
 
 * ------------------------------------------------------------------------------
 * Amplifier
 * ------------------------------------------------------------------------------
 
-.subckt csa_amp IN OUT CG NB PB PC VDD VSS
-xcore   IN OUT FOLD CG NB PB PC VDD VSS  csa_core
-xboost  FOLD CG NB VDD VSS               csa_booster
+.subckt csa_amp IN OUT CG NB PB VDD VSS
+xcore   IN OUT FOLD CG LOADC PG NB PB VDD VSS  csa_core
+xboost  FOLD CG NB VDD VSS                     csa_booster
+xlboost LOADC PG NB VDD VSS                    csa_load_booster
 .ends csa_amp
 
 * ------------------------------------------------------------------------------
@@ -114,7 +138,8 @@ xboost  FOLD CG NB VDD VSS               csa_booster
 
 .subckt csa_replica CG NB PB PC VR VDD VSS
 xrinput RFOLD  VR   VDD    VDD  sg13_lv_pmos w=5u l=0.15u            $ one finger of the input, 1/200
-xrsink  RFOLD  NB   VSS    VSS  sg13_lv_nmos w=2.06u l=1u            $ 1/200 of the sink plus the extra load current, set at typical
+xrsink  RFOLD  NB   RSRC   VSS  sg13_lv_nmos w=2.06u l=1u            $ 1/200 of the sink plus the extra load current, set at typical
+xrrsrc  RSRC   VSS  VSS         rppd w=0.5u l=31.1u                  $ 0.1 V like the fold sink, length set at typical
 xrcasc  VR     CG   RFOLD  VSS  sg13_lv_nmos w=2.4u l=1u             $ 1/200 of the cascode
 xrload  RLOADC PB   VDD    VDD  sg13_lv_pmos w=10u l=2u ng=2         $ two load fingers, 1/180
 xrloadc VR     PC   RLOADC VDD  sg13_lv_pmos w=5u l=2u
@@ -127,7 +152,7 @@ xrcomp  VR     VSS  cap_cmim w=5u l=5u                               $ 38 fF, do
 * The reset transistor has its replica-matched source at IN, so the input gate
 * current, which flows from IN to OUT, lands in its exponential branch.
 
-.subckt csa_feedback IN OUT SRST SRSTB VR IRST NF VDD VSS
+.subckt csa_feedback IN OUT SRST SRSTB VR IRST NF NS VDD VSS
 
 * feedback capacitor
 xcf     IN     OUT    cap_cmim w=12.35u l=12.35u                     $ 230 fF, 4.35 mV/fC
@@ -141,20 +166,20 @@ xrepl   IRST   IRST   VR   VSS  sg13_lv_nmos w=1u l=1u               $ matched t
 * from the sink gate at the same density, so the node settles within 1 us
 * rather than 10 to 30 us on 0.5 nA. Without bias IRST is held at VDD, since a
 * weak-inversion diode on its own current is just as slow from below.
-xbref   BGATE   NF      VSS    VSS  sg13_lv_nmos w=0.5u l=4u
+xbref   BGATE   NF      NS     VSS  sg13_lv_nmos w=0.5u l=4u         $ source on the reference resistor, so it sees the reference's Vgs
 xbdiode BGATE   BGATE   VDD    VDD  sg13_lv_pmos w=2u l=1u
-xbsw    BSRC    SRSTB   VDD    VDD  sg13_lv_pmos w=0.15u l=2u         $ long, because its leakage at fast_hot passes into IRST
-xbsrc   IRST    BGATE   BSRC   VDD  sg13_lv_pmos w=0.5u l=14u         $ 16 nA, 31 units at the replica's 0.5 nA
+xbsw    BSRC    SRSTB   VDD    VDD  sg13_lv_pmos w=0.15u l=2u        $ long, because its leakage at fast_hot passes into IRST
+xbsrc   IRST    BGATE   BSRC   VDD  sg13_lv_pmos w=0.5u l=14u        $ 16 nA, 31 units at the replica's 0.5 nA
 xbrepl  BDRAIN  IRST    VR     VSS  sg13_lv_nmos w=1u l=1u m=30
 xbswn   BDRAIN  SRST    IRST   VSS  sg13_lv_nmos w=0.15u l=0.13u
 xbswp   BDRAIN  SRSTB   IRST   VDD  sg13_lv_pmos w=0.15u l=0.13u
 
 * power-down hold
 xbdet   BIASOFF NF      VSS    VSS  sg13_lv_nmos w=3u l=1u
-xbpull  BIASOFF VSS     VDD    VDD  sg13_lv_pmos w=0.15u l=20u        $ 0.1 uA while the bias is up
+xbpull  BIASOFF VSS     VDD    VDD  sg13_lv_pmos w=0.15u l=20u       $ 0.1 uA while the bias is up
 xbinvp  BIASON  BIASOFF VDD    VDD  sg13_lv_pmos w=0.5u l=0.13u
 xbinvn  BIASON  BIASOFF VSS    VSS  sg13_lv_nmos w=0.5u l=0.13u
-xbup    IRST    BIASON  BSRC   VDD  sg13_lv_pmos w=0.15u l=1u         $ in series with xbsw, so two devices are off while awake
+xbup    IRST    BIASON  BSRC   VDD  sg13_lv_pmos w=0.15u l=1u        $ in series with xbsw, so two devices are off while awake
 
 * wake-up switch
 xrsrst  IN     SWITCH VSS       rppd w=0.5u l=94u                    $ 48 kohm keeps the SRST-closed loop stable
@@ -167,8 +192,8 @@ xsrstp  SWITCH SRSTB  OUT  VDD  sg13_lv_pmos w=1u l=0.13u            $ carries 0
 * ------------------------------------------------------------------------------
 
 .subckt csa IN OUT SRST ICSAN ICSAP IRST VDD VSS
-xbias   ICSAN PB ICSAP NF PF SRST SRSTB VDD VSS  csa_bias
-xamp    IN OUT CG NF PF ICSAP VDD VSS            csa_amp
-xrep    CG NF PF ICSAP VR VDD VSS                csa_replica
-xfb     IN OUT SRST SRSTB VR IRST NF VDD VSS     csa_feedback
+xbias   ICSAN PB ICSAP NF PF NS SRST SRSTB VDD VSS  csa_bias
+xamp    IN OUT CG NF PF VDD VSS                     csa_amp
+xrep    CG NF PF ICSAP VR VDD VSS                   csa_replica
+xfb     IN OUT SRST SRSTB VR IRST NF NS VDD VSS     csa_feedback
 .ends csa

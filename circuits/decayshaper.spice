@@ -7,11 +7,14 @@
 * ------------------------------------------------------------------------------
 * Sequencer models
 * ------------------------------------------------------------------------------
-* The bridges carry logic levels only; every pin of the analog part and of the
-* chip is driven by a kit buffer. Bridge edges are set to 0.1 ns because the
-* XSPICE default of 1 ns would hide the buffers' own edges.
+* The bridges carry logic levels only, and every pin of the analog part and of
+* the chip is driven by a kit buffer. The input bridge has one threshold,
+* because a level between two thresholds reads as unknown and Icarus then
+* takes 0 to X and X to 1 as two rising edges of the clock. Bridge edges are
+* set to 0.1 ns because the XSPICE default of 1 ns would hide the buffers'
+* own edges.
 
-.model wake_in  adc_bridge(in_low={0.3*dvdd} in_high={0.7*dvdd} rise_delay=0.1n fall_delay=0.1n)
+.model wake_in  adc_bridge(in_low={0.5*dvdd} in_high={0.5*dvdd} rise_delay=0.1n fall_delay=0.1n)
 .model wake_out dac_bridge(out_low=0 out_high={dvdd} t_rise=0.1n t_fall=0.1n)
 .model wake_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/wake_sequencer.vvp"]
 

@@ -153,13 +153,17 @@ its cause and the fix that was taken. The notes are grouped by block.
 4.1 Flops unknown at the start of a co-simulation
    When PD is high from the first instant, Icarus sees no rising edge and
    the flops stay unknown, so SRST and READY drove mid-rail levels into the
-   analog part. A failed operating-point search that falls back to source
-   stepping also clocks the logic before the transient starts, and SRST then
-   opened nine clock edges after PD fell. The channel bench drops PD for
-   1 ns at 200 ns, after the operating point, which clears the flops as a
-   real PD assertion would.
+   analog part. The channel bench drops PD for 1 ns at 200 ns, after the
+   operating point, which clears the flops as a real PD assertion would.
 
-4.2 Frozen operating-point values in a DC sweep
+4.2 Clock edges counted twice
+   In the whole channel the counter ran at twice the clock rate and SRST
+   opened ten edges after PD fell instead of twenty. The input bridge had
+   two thresholds, and where a time step left the clock between them the
+   bridge passed an unknown level, so Icarus saw 0 to X and X to 1 as two
+   rising edges. The bridge now has a single threshold at DVDD/2.
+
+4.3 Frozen operating-point values in a DC sweep
    The OSDI devices keep their operating-point values (gm, gds, Cgg) frozen
    through a dc sweep, which gave flat gm/ID tables. The table script runs
    an operating point at each gate voltage.

@@ -19,6 +19,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "decayshaper.limits.toml"
+CONFIG = ROOT / "signoff" / "decayshaper.toml"
 KIT_LINE = re.compile(r"(?i)^\s*\.(lib|inc\w*)\s+['\"]?\S*(corner(MOS[lh]v|RES|CAP|HBT|DIO)\.lib|sg13g2_stdcell\.spice)")
 
 
@@ -49,7 +50,8 @@ def header(entry, seed=None):
     }
     lines = [f".lib {models}/corner{part}.lib {section}" for part, section in sections.items()]
     lines.append(f".include {pdk_root()}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-    lines.append(f".option seed={seed or 1}")
+    options = tomllib.loads(CONFIG.read_text()).get("spice", {}).get("options", "")
+    lines.append(f".option seed={seed or 1} {options}")
     lines.append(f".temp {entry['temp']}")
     return lines
 
