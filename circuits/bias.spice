@@ -2,6 +2,9 @@
 * bias.spice  weak-inversion beta-multiplier reference with power-down
 * ------------------------------------------------------------------------------
 
+* Devices are sized from the gm/ID tables that scripts/gmid_tables.py writes
+* (make tables), and the gm/ID figures in the comments are typical values.
+
 .subckt bias PD ICSAN ICSAP IRST ISH ISF VREF VDD VSS
 
 * ------------------------------------------------------------------------------

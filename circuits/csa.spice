@@ -2,6 +2,9 @@
 * csa.spice  charge-sensitive amplifier, regulated folded cascode
 * ------------------------------------------------------------------------------
 
+* Devices are sized from the gm/ID tables that scripts/gmid_tables.py writes
+* (make tables), and the gm/ID figures in the comments are typical values.
+
 * ------------------------------------------------------------------------------
 * Bias mirrors
 * ------------------------------------------------------------------------------

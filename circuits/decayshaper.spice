@@ -22,7 +22,7 @@
 
 * input buffers
 xbuf_clk  clk_buffered CLK DVDD DVSS sg13g2_buf_1
-xbuf_pd   pd_buffered  PD  DVDD DVSS sg13g2_buf_2
+xbuf_pd   pd_buffered  PD  DVDD DVSS sg13g2_buf_2   $ 0.14 ns into 50 fF at typical, 0.2 ns at slow_cold (delay table)
 
 * sequencer
 abridge_in  [clk_buffered pd_buffered] [clk_digital pd_digital] wake_in
@@ -30,7 +30,7 @@ asequencer  [clk_digital pd_digital] [srst_digital ready_digital] wake_logic
 abridge_out [srst_digital ready_digital] [srst_logic ready_logic] wake_out
 
 * output buffers
-xbuf_srst  srst  srst_logic  DVDD DVSS sg13g2_buf_2
+xbuf_srst  srst  srst_logic  DVDD DVSS sg13g2_buf_2  $ 0.14 ns into 50 fF by the same table
 xbuf_ready READY ready_logic DVDD DVSS sg13g2_buf_1
 
 * analog part

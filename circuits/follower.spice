@@ -2,6 +2,9 @@
 * follower.spice  NMOS source follower driving the output pad
 * ------------------------------------------------------------------------------
 
+* Devices are sized from the gm/ID tables that scripts/gmid_tables.py writes
+* (make tables), and the gm/ID figures in the comments are typical values.
+
 .subckt follower IN OUT ISF VDD VSS
 
 * The follower runs near 1 uA per square, where its VGS moves by 0.09 V over

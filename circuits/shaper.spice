@@ -2,6 +2,9 @@
 * shaper.spice  CR-RC^2 gm-C shaper, differentiator and two integrators
 * ------------------------------------------------------------------------------
 
+* Devices are sized from the gm/ID tables that scripts/gmid_tables.py writes
+* (make tables), and the gm/ID figures in the comments are typical values.
+
 * ------------------------------------------------------------------------------
 * Bias
 * ------------------------------------------------------------------------------

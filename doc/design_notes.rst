@@ -110,6 +110,35 @@ its cause and the fix that was taken. The notes are grouped by block.
    has an excess noise factor of about 10 and gave 3.4 mV rms at the shaper
    output, about 220 e-.
 
+2.11 Feedback transconductor replaced by a resistor
+   A divided transconductor whose 100 nA mirror branches made four times the
+   noise of a plain resistor still limited the shaper's ENC. The
+   differentiator's feedback is 2.6 Mohm of rppd, which tracks the
+   reference's R.
+
+2.12 Reference noise through VREF
+   VREF reaches OUT through the differentiator with a gain of 1 + Cd/Cfb,
+   which carried the reference's noise into the channel. VREF is filtered by
+   20 Mohm of rhigh into 1.2 pF of cap_cmim, with a bypass while SRST is
+   high. MOS capacitors leak 0.8 nA per 100 um2 at typical and could not be
+   used there.
+
+2.13 Filter capacitor starving VREF
+   The reference can charge only about 2 pF in the 2 us before SRST opens.
+   Two filters of 4 pF left VREF 109 mV short at release, so one filter of
+   about 1.9 pF in all is used.
+
+2.14 Integrators' reference inputs coupling OUT
+   The integrators' reference inputs couple about 17 fF of OUT's swing into
+   their gates, which on the filter capacitor fed back through the
+   differentiator and raised the gain from 94 to 140 mV/fC. The integrators
+   take the filtered reference through a 2 uA buffer.
+
+2.15 Loop bench wired wrong
+   In three copies of the loop bench the first integrator's feedback input
+   was tied to the differentiator output, so the second integrator's margin
+   was taken at a wrong operating point. The wiring was corrected.
+
 3. Reference and follower
 =========================
 
@@ -167,3 +196,18 @@ its cause and the fix that was taken. The notes are grouped by block.
    The OSDI devices keep their operating-point values (gm, gds, Cgg) frozen
    through a dc sweep, which gave flat gm/ID tables. The table script runs
    an operating point at each gate voltage.
+
+4.4 Operating point of the combined loop bench
+   At slow_cold the loop bench's operating point failed with reltol 1e-4 once
+   the CSA's and the shaper's loops were in one deck, and its transient
+   fallback stopped on a too small timestep. The bench runs its operating
+   points at reltol 1e-3, and the fallback runs for 1 ms with the supplies
+   ramped.
+
+4.5 Mismatch sample that never started
+   One slow_cold mismatch sample of the pulse bench failed its operating
+   point at reltol 1e-4, and the transient fallback left the channel dead,
+   with a peak time of 0.41 us. The benches run at ngspice's default reltol
+   with gear integration, at which an operating-point run of ten samples at
+   each of the three corners converged every time.
+

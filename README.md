@@ -23,9 +23,56 @@ CLK, PD --> [wake_sequencer] --+ SRST                         READY -->
 
 ## Results
 
-The table gives every binding row at the three sign-off corners. Every figure
-comes from the schematic (no block is drawn yet) and was made by the run named
-in its column. RESULTS_TABLE
+The table gives every row of signoff/decayshaper.toml at the three sign-off
+corners. Every figure comes from the schematic, because no block is drawn
+yet, and every one was made by one `signoff run signoff/decayshaper.toml` on
+the circuits of this commit. Its spec checks took 668 s and the whole run
+about 12 minutes on this 8-core machine. A range is the spread over the
+detector capacitances of 2, 5 and 8 pF or over the 10 mismatch samples.
+
+| Row | Limit | typical | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| function_typical | 60 to 140 mV | 102.6 | | | met |
+| function | 60 to 140 mV | 102.6 | 98.8 | 104.4 | met |
+| enc | at most 250 e- | 198.7 | 173.0 | 239.5 | met on the schematic, the core is not extracted yet |
+| peaking | 0.8 to 1.2 us | 1.001 | 1.089 | 0.901 | met |
+| gain | 60 to 140 mV/fC | 102.7 | 98.9 | 104.7 | met |
+| linearity | at most 2 % | 0.52 | 0.56 | 0.48 | met |
+| wakeup_baseline | at most 2 mV | 0.10 | 0.04 | 0.79 | met |
+| wakeup_gain | at most 2 % | 0.012 | 0.036 | 0.34 | met |
+| phase_margin (2 to 8 pF) | at least 55 deg | 72.3 to 86.9 | 71.2 to 86.3 | 75.4 to 94.6 | met |
+| power | at most 3 mW | 1.76 | | | met |
+| booster_margin | at least 55 deg | 69.5 | 67.2 | 71.3 | met |
+| shaper_margin | at least 55 deg | 70.2 | 70.6 | 70.3 | met |
+| startup | at most 10 us | 1.13 | 1.18 | 1.09 | met |
+| gain_mismatch (10 samples) | 60 to 140 mV/fC | 99.4 to 104.9 | | | met |
+| peaking_mismatch (10 samples) | 0.8 to 1.2 us | 0.981 to 1.014 | | | met |
+| linearity_mismatch (10 samples) | at most 2 % | 0.32 to 0.63 | | | met |
+| logic_bench | 0 failures | 0 | | | met |
+| logic_reset | 0 unknown outputs | 0 | | | met |
+| model_agreement | at most 5 % | | | | not built |
+| logic_setup_slack, logic_hold_slack, logic_routing | no negative slack, no violation | | | | not built |
+| enc_stretch (stretch) | at most 150 e- | 198.7 | 173.0 | 239.5 | missed, gates nothing |
+| pd_current at 85 C (stretch) | at most 1 uA | 3.79 | 1.22 | 12.4 | missed, gates nothing |
+| reset_decay (own row) | 5 to 20 us | 11.0 | 19.2 | 6.24 | met |
+| reset_decay_mismatch (own row) | 5 to 20 us | 7.75 to 13.6 | | | met |
+| peaking_mismatch_corners (own row) | 0.8 to 1.2 us | | 1.07 to 1.10 | 0.887 to 0.911 | met |
+
+The channel bench also reports figures that no row holds. SRST opens 1.925 us
+after PD falls at every corner, and the input device's current is then 0.5%
+(typical) to 0.9% (fast_hot) below its settled value. The awake output
+baseline is 0.329 V at typical, 0.262 V at slow_cold and 0.416 V at fast_hot.
+The plot below is the channel bench at typical from the same run (schematic):
+the channel wakes up from power-down, SRST opens, and the 1 fC pulse at 41 us
+lies on the awake reference.
+
+![Channel wake-up and pulse, typical, schematic](doc/plots/channel.png)
+
+The stretch ENC of 150 e- is out of reach of this input device, whose own
+share alone is 151 e- at typical and 182 e- at fast_hot in the noise bench.
+In power-down about half of the 12.4 uA at fast_hot is leakage of the CSA's
+large devices (6.5 uA in the CSA's design bench). Both stretch rows are
+printed and gate nothing. Every open item is listed in signoff/pending.
 
 ## Ports
 
