@@ -131,8 +131,11 @@ show it, and each that held is covered by a row or listed in signoff/pending.
        mismatch puts tau_f outside 5 to 20 us at fast_hot.
      - medium
      - The pulse bench reports tau_f from the CSA output's tail, held at
-       every corner and in every mismatch sample.
-     - pulse bench, rows reset_decay and reset_decay_mismatch
+       every corner and in every mismatch sample. The case holds: with
+       mismatch tau_f spans 11.2 to 25.7 us at slow_cold and 4.92 to 7.48 us
+       at fast_hot, so the reset pair must still be sized for 3 sigma.
+     - pulse bench, rows reset_decay, reset_decay_mismatch and
+       reset_decay_mismatch_corners (listed in signoff/pending)
    * - 14
      - With PD low during a supply ramp the sequencer can power up in READY
        with the CSA never reset, and its clock is gated off there.

@@ -56,6 +56,7 @@ detector capacitances of 2, 5 and 8 pF or over the 10 mismatch samples.
 | pd_current at 85 C (stretch) | at most 1 uA | 3.79 | 1.22 | 12.4 | missed, gates nothing |
 | reset_decay (own row) | 5 to 20 us | 11.0 | 19.2 | 6.24 | met |
 | reset_decay_mismatch (own row) | 5 to 20 us | 7.75 to 13.6 | | | met |
+| reset_decay_mismatch_corners (own row) | 5 to 20 us | | 11.2 to 25.7 | 4.92 to 7.48 | missed, listed in signoff/pending |
 | peaking_mismatch_corners (own row) | 0.8 to 1.2 us | | 1.07 to 1.10 | 0.887 to 0.911 | met |
 
 The channel bench also reports figures that no row holds. SRST opens 1.925 us
