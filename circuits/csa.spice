@@ -161,19 +161,26 @@ xrcomp  VR     VSS  cap_cmim w=5u l=5u                               $ 38 fF, do
 xcf     IN     OUT    cap_cmim w=12.35u l=12.35u                     $ 230 fF, 4.35 mV/fC
 
 * continuous reset
-xreset  OUT    IRST   IN   VSS  sg13_lv_nmos w=1u l=1u               $ W/L 1, deep weak inversion at 0.5 nA
-xrepl   IRST   IRST   VR   VSS  sg13_lv_nmos w=1u l=1u               $ matched to the reset transistor
+* The reset transistor is twice as long as its replica. In the kit's models its
+* weak-inversion current at -20 C hardly falls with length, while at 85 C it
+* follows W/L. Going from 4u to 8u raised tau_f at fast_hot by over a third and
+* moved slow_cold by 2 %, which puts both inside the limits under mismatch.
+xreset  OUT    IRST   IN   VSS  sg13_lv_nmos w=4u l=8u               $ 32 um2, W/L 0.5 for tau_f 6.5 us at fast_hot
+xrepl   IRST   IRST   VR   VSS  sg13_lv_nmos w=4u l=4u               $ 16 um2, about 1.4 mV of offset sigma against the reset transistor
 
 * replica boost
 * While SRST is high, 30 more replica units share IRST with a current taken
-* from the sink gate at the same density, so the node settles within 1 us
-* rather than 10 to 30 us on 0.5 nA. Without bias IRST is held at VDD, since a
-* weak-inversion diode on its own current is just as slow from below.
+* from the sink gate at the same density, so the node settles before SRST
+* opens rather than over tens of us on 0.5 nA. Without bias IRST is held at
+* VDD, since a weak-inversion diode on its own current is just as slow from
+* below. The units must be the replica's own 4u/4u. At -20 C a 1u/1u unit
+* carries a twelfth of the current of a 4u/4u one at equal gate voltage, so
+* such a bank left IRST high at release and the output baseline 0.9 mV off.
 xbref   BGATE   NF      NS     VSS  sg13_lv_nmos w=0.5u l=4u         $ source on the reference resistor, so it sees the reference's Vgs
 xbdiode BGATE   BGATE   VDD    VDD  sg13_lv_pmos w=2u l=1u
 xbsw    BSRC    SRSTB   VDD    VDD  sg13_lv_pmos w=0.15u l=2u        $ long, because its leakage at fast_hot passes into IRST
 xbsrc   IRST    BGATE   BSRC   VDD  sg13_lv_pmos w=0.5u l=14u        $ 16 nA, 31 units at the replica's 0.5 nA
-xbrepl  BDRAIN  IRST    VR     VSS  sg13_lv_nmos w=1u l=1u m=30
+xbrepl  BDRAIN  IRST    VR     VSS  sg13_lv_nmos w=4u l=4u m=30      $ 30 replica units
 xbswn   BDRAIN  SRST    IRST   VSS  sg13_lv_nmos w=0.15u l=0.13u
 xbswp   BDRAIN  SRSTB   IRST   VDD  sg13_lv_pmos w=0.15u l=0.13u
 
