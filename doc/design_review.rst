@@ -130,12 +130,13 @@ show it, and each that held is covered by a row or listed in signoff/pending.
      - No bench reports the reset decay constant, and 15% of reset-pair
        mismatch puts tau_f outside 5 to 20 us at fast_hot.
      - medium
-     - The pulse bench reports tau_f from the CSA output's tail, held at
-       every corner and in every mismatch sample. The case holds: with
-       mismatch tau_f spans 11.2 to 25.7 us at slow_cold and 4.92 to 7.48 us
-       at fast_hot, so the reset pair must still be sized for 3 sigma.
+     - The case held on the first cut, with tau_f at 11.2 to 25.7 us at
+       slow_cold and 4.92 to 7.48 us at fast_hot over ten samples. The reset
+       transistor is now 4u/8u against a 4u/4u replica, which gives 11.3 to
+       16.5 us and 5.67 to 7.06 us. The pulse bench reports tau_f from the
+       CSA output's tail.
      - pulse bench, rows reset_decay, reset_decay_mismatch and
-       reset_decay_mismatch_corners (listed in signoff/pending)
+       reset_decay_mismatch_corners
    * - 14
      - With PD low during a supply ramp the sequencer can power up in READY
        with the CSA never reset, and its clock is gated off there.
