@@ -3,7 +3,11 @@ decayshaper design notes
 =========================
 
 Each note records a design failure met while the first cut was built, with
-its cause and the fix that was taken. The notes are grouped by block.
+its cause and the fix that was taken. The notes are grouped by block. Every
+figure in them comes from schematic simulation at the time of the failure,
+from a block's design bench (benches/*_design.sp) or a whole-channel bench
+run at the corner named with scripts/ngrun.py. The figures of the circuits
+as they stand are those of the README.
 
 1. Charge-sensitive amplifier
 =============================

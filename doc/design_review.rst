@@ -9,6 +9,7 @@ The plan was worked through before design on concrete cases at the worst
 corner (headroom, range, stability, start-up, the sequencer's sequences and the
 CPU time of the longest run). The table below lists each fault that was shown
 with its failing case, the fix taken into the plan and the run that covers it.
+Its figures are hand analysis of the plan, made before any circuit existed.
 
 .. list-table::
    :header-rows: 1
@@ -92,6 +93,8 @@ with its failing case, the fix taken into the plan and the run that covers it.
 A second reading of the plan against the specification gave the cases below.
 Each was checked on the first-cut circuits with the shortest run that could
 show it, and each that held is covered by a row or listed in signoff/pending.
+The figures of case 13 come from the schematic, in the sign-off runs of the
+pulse bench before and after the reset pair was resized.
 
 .. list-table::
    :header-rows: 1
