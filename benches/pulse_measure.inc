@@ -12,7 +12,7 @@ shell rm -f pulse_peaks.txt
 foreach q 1e-16 2e-16 3e-16 4e-16 5e-16 6e-16 7e-16 8e-16 9e-16 1e-15
   alterparam charge=$q
   reset
-  unlet base top top_at csa_base csa_early csa_late
+  unlet base top top_at
   tran 2n 3.6u
   meas tran base avg v(out) from=0.5u to=0.99u
   meas tran top max v(out) from=1u to=3.6u
@@ -21,12 +21,24 @@ foreach q 1e-16 2e-16 3e-16 4e-16 5e-16 6e-16 7e-16 8e-16 9e-16 1e-15
   let time_us = (top_at - 1.01u)*1e6
   echo "$q $&height_mv $&time_us" >> pulse_peaks.txt
 end
-
-* reset decay constant from the CSA output's tail after 1 fC
-meas tran csa_base avg v(xdut.csa_out) from=0.5u to=0.99u
-meas tran csa_early find v(xdut.csa_out) at=2.1u
-meas tran csa_late find v(xdut.csa_out) at=3.6u
-let tau_f_us = 1.5/ln((csa_early - csa_base)/(csa_late - csa_base))
 let out_dc_v = base
-print out_dc_v tau_f_us
+print out_dc_v
+
+* reset decay constant
+* The 1 fC step is timed from 2 us, with the baseline from before the charge,
+* until the CSA output has fallen by 1/e, so the figure spans one decay
+* constant. The record ends at 32 us, and a tau_f above 30 us prints nothing.
+alterparam charge=1e-15
+reset
+unlet csa_base csa_start csa_decayed tau_f_us
+tran 20n 32u
+let csa_decayed = 0
+meas tran csa_base avg v(xdut.csa_out) from=0.5u to=0.99u
+meas tran csa_start find v(xdut.csa_out) at=2u
+let csa_excess = (v(xdut.csa_out) - csa_base)/(csa_start - csa_base) - exp(-1)
+meas tran csa_decayed when csa_excess=0 cross=1 from=2u
+if csa_decayed > 2u
+  let tau_f_us = (csa_decayed - 2u)*1e6
+  print tau_f_us
+end
 .endc

@@ -6,7 +6,9 @@ Each note records a design failure met while the first cut was built, with
 its cause and the fix that was taken. The notes are grouped by block. Every
 figure in them comes from schematic simulation at the time of the failure,
 from a block's design bench (benches/*_design.sp) or a whole-channel bench
-run at the corner named with scripts/ngrun.py. The figures of the circuits
+run at the corner named. The notes of the first cut were run through a
+deck runner of the project's own, which has since been removed; later notes
+name the ``signoff sim`` command that made them. The figures of the circuits
 as they stand are those of the README.
 
 1. Charge-sensitive amplifier

@@ -13,21 +13,24 @@ SRST and PD see. Every figure is simulated here; nothing is typed in.
 import argparse
 import csv
 import math
+import os
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import ngrun  # noqa: E402
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "decayshaper.limits.toml"
 
 LENGTHS_UM = [0.13, 0.15, 0.2, 0.5, 1.0, 2.0, 4.0]
 WIDTH_UM = 10.0
 VGS_STEP = 0.02
-CORNERS = ["typical", "slow_cold", "fast_hot"]
+CORNERS = ["typical", "slow_cold", "fast_hot", "slow_hot"]
 BUFFERS = ["sg13g2_buf_1", "sg13g2_buf_2"]
 LOADS_FF = [10, 50, 200]
 
 MOS_DECK = """{device} table
+{kit}
 .param len=1u supply={vdd}
 vd d 0 {drain}
 vg g 0 0
@@ -52,6 +55,8 @@ end
 """
 
 BUFFER_DECK = """{cell} delay
+{kit}
+.include {pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param supply={vdd}
 vdd vdd 0 {{supply}}
 vin a 0 pulse(0 {{supply}} 1n 0.1n 0.1n 5n 10n)
@@ -72,27 +77,59 @@ meas tran fall_{load} trig v(a) val={half} fall=1 targ v(x) val={half} fall=1
 """
 
 
-def run(deck_text, name, folder, corner):
-    deck = folder / f"{name}.sp"
-    deck.write_text(deck_text)
-    completed = subprocess.run([sys.executable, str(Path(ngrun.__file__)), str(deck), "--corner", corner,
-                                "--dir", str(folder / name)], text=True, capture_output=True)
+def pdk_root():
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    if not (root / "ihp-sg13g2").is_dir():
+        sys.exit(f"gmid_tables.py: no ihp-sg13g2 kit under {root}")
+    return root
+
+
+def corner(name):
+    corners = {entry["name"]: entry for entry in tomllib.loads(LIMITS.read_text())["corner"]}
+    if name not in corners:
+        sys.exit(f"gmid_tables.py: no corner {name!r} in {LIMITS.name}")
+    return corners[name]
+
+
+def kit_lines(entry):
+    """The kit's corner sections for one corner, named in the deck."""
+    models = pdk_root() / "ihp-sg13g2/libs.tech/ngspice/models"
+    return "\n".join([
+        f".lib {models}/cornerMOSlv.lib mos_{entry['process']}",
+        f".lib {models}/cornerRES.lib res_{entry.get('res', 'typ')}",
+        f".lib {models}/cornerCAP.lib cap_{entry.get('cap', 'typ')}",
+        f".temp {entry['temp']}",
+        ".option method=gear",
+    ])
+
+
+def run(deck_text, name, folder):
+    place = folder / name
+    place.mkdir(parents=True, exist_ok=True)
+    osdi = sorted((pdk_root() / "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
+    init = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10", *(f"osdi {path}" for path in osdi)]
+    (place / ".spiceinit").write_text("\n".join(init) + "\n")
+    (place / "run.sp").write_text(deck_text)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(place), OMP_NUM_THREADS="1")
+    completed = subprocess.run(["ngspice", "-b", "run.sp"], cwd=place, env=environment, text=True,
+                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    (place / "run.log").write_text(completed.stdout)
     if completed.returncode != 0 or "rror" in completed.stdout:
-        sys.exit(f"gmid_tables.py: ngspice failed on {name}; see {folder / name / 'run.log'}")
+        sys.exit(f"gmid_tables.py: ngspice failed on {name}; see {place / 'run.log'}")
     return completed.stdout
 
 
-def mos_table(device, corner, folder):
-    entry = ngrun.corner(corner)
+def mos_table(device, corner_name, folder):
+    entry = corner(corner_name)
     vdd = entry["vdd"]
     pmos = "pmos" in device
     steps = round(vdd / VGS_STEP)
     gates = " ".join(f"{(vdd - step * VGS_STEP) if pmos else step * VGS_STEP:.3f}" for step in range(1, steps + 1))
     sweeps = [SWEEP.format(length=length, gates=gates, device=device) for length in LENGTHS_UM]
-    deck = MOS_DECK.format(device=device, vdd=vdd, width=WIDTH_UM, drain=vdd - 0.6 if pmos else 0.6,
+    deck = MOS_DECK.format(device=device, kit=kit_lines(entry), vdd=vdd, width=WIDTH_UM, drain=vdd - 0.6 if pmos else 0.6,
                            bulk=vdd if pmos else 0, source=vdd if pmos else 0, sweeps="".join(sweeps))
-    name = f"{device}_{corner}"
-    text = run(deck, name, folder, corner)
+    name = f"{device}_{corner_name}"
+    text = run(deck, name, folder)
     rows = []
     for line in text.split("\n"):
         words = line.split()
@@ -109,27 +146,28 @@ def mos_table(device, corner, folder):
                 "sid_w_a2_per_hz_um": sid / WIDTH_UM,
             })
     if not rows:
-        sys.exit(f"gmid_tables.py: no data for {device} at {corner}")
+        sys.exit(f"gmid_tables.py: no data for {device} at {corner_name}")
     return rows
 
 
-def buffer_table(corner, folder):
-    entry = ngrun.corner(corner)
+def buffer_table(corner_name, folder):
+    entry = corner(corner_name)
     rows = []
     for cell in BUFFERS:
         sweeps = "".join(BUFFER_SWEEP.format(load=load, half=entry["vdd"] / 2) for load in LOADS_FF)
-        text = run(BUFFER_DECK.format(cell=cell, vdd=entry["vdd"], sweeps=sweeps), f"{cell}_{corner}", folder, corner)
-        values = ngrun_values(text)
+        deck = BUFFER_DECK.format(cell=cell, kit=kit_lines(entry), pdk=pdk_root(), vdd=entry["vdd"], sweeps=sweeps)
+        text = run(deck, f"{cell}_{corner_name}", folder)
+        values = printed_values(text)
         for load in LOADS_FF:
             for edge in ("rise", "fall"):
                 key = f"{edge}_{load}"
                 if key not in values:
-                    sys.exit(f"gmid_tables.py: no {edge} delay of {cell} into {load} fF at {corner}")
-                rows.append({"cell": cell, "corner": corner, "load_ff": load, "edge": edge, "delay_ps": values[key] * 1e12})
+                    sys.exit(f"gmid_tables.py: no {edge} delay of {cell} into {load} fF at {corner_name}")
+                rows.append({"cell": cell, "corner": corner_name, "load_ff": load, "edge": edge, "delay_ps": values[key] * 1e12})
     return rows
 
 
-def ngrun_values(text):
+def printed_values(text):
     values = {}
     for line in text.split("\n"):
         words = line.replace("=", " = ").split()
@@ -151,16 +189,16 @@ def write(path, rows):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", type=Path, default=ngrun.ROOT / "build" / "tables")
+    parser.add_argument("--out", type=Path, default=ROOT / "build" / "tables")
     args = parser.parse_args()
     args.out.mkdir(parents=True, exist_ok=True)
     work = args.out / "runs"
     work.mkdir(exist_ok=True)
 
-    for corner in CORNERS:
+    for name in CORNERS:
         for device in ("sg13_lv_nmos", "sg13_lv_pmos"):
-            write(args.out / f"{device}_{corner}.csv", mos_table(device, corner, work))
-    write(args.out / "buffer_delay.csv", [row for corner in CORNERS for row in buffer_table(corner, work)])
+            write(args.out / f"{device}_{name}.csv", mos_table(device, name, work))
+    write(args.out / "buffer_delay.csv", [row for name in CORNERS for row in buffer_table(name, work)])
     print(f"tables written to {args.out}")
 
 

@@ -4,13 +4,14 @@ known CR-RC2 pulses for the pulse measurement
 * ------------------------------------------------------------------------------
 * xdut stands in for the channel: OUT is 0.3 V plus gain times charge times a
 * unit CR-RC2 pulse of tau 0.5 us from 1.01 us, so it peaks 1.00 us after the
-* centroid, and csa_out decays from 0.6 V with tau_f 10 us.
+* centroid, and csa_out steps by 4.35 mV/fC from 0.6 V and decays with
+* tau_f 10 us.
 
-.param charge=1f gain_per_fc=80m tau=0.5u tau_f=10u sign=1
+.param charge=1f gain_per_fc=80m tau=0.5u tau_f=10u sign=1 csa_level=0.6 csa_sign=1
 
 .subckt ideal_channel out
 bout out 0 v = 0.3 + sign*gain_per_fc*(charge/1f)*(time > 1.01u ? pow((time - 1.01u)/tau, 2)*exp(2 - (time - 1.01u)/tau)/4 : 0)
-bcsa csa_out 0 v = 0.6 + 4.35m*(charge/1f)*(time > 1.01u ? exp(-(time - 1.01u)/tau_f) : 0)
+bcsa csa_out 0 v = csa_level + csa_sign*4.35m*(charge/1f)*(time > 1.01u ? exp(-(time - 1.01u)/tau_f) : 0)
 rcsa csa_out 0 1meg
 .ends ideal_channel
 
