@@ -75,13 +75,30 @@ xawake  in_awake out_awake srst_awake ish_awake vref_awake vdd 0 shaper
 
 .control
 set num_threads=1
+
+* amplifier operating point
+op
+echo "ota xin1    $&@n.xawake.xdiff.xamp.xin1.nsg13_lv_nmos[ids] $&@n.xawake.xdiff.xamp.xin1.nsg13_lv_nmos[vgs] $&@n.xawake.xdiff.xamp.xin1.nsg13_lv_nmos[vds] $&@n.xawake.xdiff.xamp.xin1.nsg13_lv_nmos[vdss] $&@n.xawake.xdiff.xamp.xin1.nsg13_lv_nmos[gm] $&@n.xawake.xdiff.xamp.xin1.nsg13_lv_nmos[gds]"
+echo "ota xin2    $&@n.xawake.xdiff.xamp.xin2.nsg13_lv_nmos[ids] $&@n.xawake.xdiff.xamp.xin2.nsg13_lv_nmos[vgs] $&@n.xawake.xdiff.xamp.xin2.nsg13_lv_nmos[vds] $&@n.xawake.xdiff.xamp.xin2.nsg13_lv_nmos[vdss] $&@n.xawake.xdiff.xamp.xin2.nsg13_lv_nmos[gm] $&@n.xawake.xdiff.xamp.xin2.nsg13_lv_nmos[gds]"
+echo "ota xload1  $&@n.xawake.xdiff.xamp.xload1.nsg13_lv_pmos[ids] $&@n.xawake.xdiff.xamp.xload1.nsg13_lv_pmos[vgs] $&@n.xawake.xdiff.xamp.xload1.nsg13_lv_pmos[vds] $&@n.xawake.xdiff.xamp.xload1.nsg13_lv_pmos[vdss] $&@n.xawake.xdiff.xamp.xload1.nsg13_lv_pmos[gm] $&@n.xawake.xdiff.xamp.xload1.nsg13_lv_pmos[gds]"
+echo "ota xload2  $&@n.xawake.xdiff.xamp.xload2.nsg13_lv_pmos[ids] $&@n.xawake.xdiff.xamp.xload2.nsg13_lv_pmos[vgs] $&@n.xawake.xdiff.xamp.xload2.nsg13_lv_pmos[vds] $&@n.xawake.xdiff.xamp.xload2.nsg13_lv_pmos[vdss] $&@n.xawake.xdiff.xamp.xload2.nsg13_lv_pmos[gm] $&@n.xawake.xdiff.xamp.xload2.nsg13_lv_pmos[gds]"
+echo "ota xdrive  $&@n.xawake.xdiff.xamp.xdrive.nsg13_lv_pmos[ids] $&@n.xawake.xdiff.xamp.xdrive.nsg13_lv_pmos[vgs] $&@n.xawake.xdiff.xamp.xdrive.nsg13_lv_pmos[vds] $&@n.xawake.xdiff.xamp.xdrive.nsg13_lv_pmos[vdss] $&@n.xawake.xdiff.xamp.xdrive.nsg13_lv_pmos[gm] $&@n.xawake.xdiff.xamp.xdrive.nsg13_lv_pmos[gds]"
+echo "ota xsink   $&@n.xawake.xdiff.xamp.xsink.nsg13_lv_nmos[ids] $&@n.xawake.xdiff.xamp.xsink.nsg13_lv_nmos[vgs] $&@n.xawake.xdiff.xamp.xsink.nsg13_lv_nmos[vds] $&@n.xawake.xdiff.xamp.xsink.nsg13_lv_nmos[vdss] $&@n.xawake.xdiff.xamp.xsink.nsg13_lv_nmos[gm] $&@n.xawake.xdiff.xamp.xsink.nsg13_lv_nmos[gds]"
+echo "ota xcasc1  $&@n.xawake.xdiff.xamp.xcasc1.nsg13_lv_nmos[ids] $&@n.xawake.xdiff.xamp.xcasc1.nsg13_lv_nmos[vgs] $&@n.xawake.xdiff.xamp.xcasc1.nsg13_lv_nmos[vds] $&@n.xawake.xdiff.xamp.xcasc1.nsg13_lv_nmos[vdss] $&@n.xawake.xdiff.xamp.xcasc1.nsg13_lv_nmos[gm] $&@n.xawake.xdiff.xamp.xcasc1.nsg13_lv_nmos[gds]"
+echo "cap xint1 $&@n.xawake.xint1.xcint.nsg13_lv_nmos[cgg] $&@n.xawake.xint1.xcint.nsg13_lv_nmos[vgs]"
+echo "gm xint1.xgmin $&@n.xawake.xint1.xgmin.xin1.nsg13_lv_nmos[ids] $&@n.xawake.xint1.xgmin.xin1.nsg13_lv_nmos[gm] $&@n.xawake.xint1.xgmin.xin1.nsg13_lv_nmos[vgs] $&@n.xawake.xint1.xgmin.xin1.nsg13_lv_nmos[vds]"
+echo "gm xint1.xgmfb $&@n.xawake.xint1.xgmfb.xin1.nsg13_lv_nmos[ids] $&@n.xawake.xint1.xgmfb.xin1.nsg13_lv_nmos[gm] $&@n.xawake.xint1.xgmfb.xin1.nsg13_lv_nmos[vgs] $&@n.xawake.xint1.xgmfb.xin1.nsg13_lv_nmos[vds]"
+echo "cap xint2 $&@n.xawake.xint2.xcint.nsg13_lv_nmos[cgg] $&@n.xawake.xint2.xcint.nsg13_lv_nmos[vgs]"
+echo "gm xint2.xgmin $&@n.xawake.xint2.xgmin.xin1.nsg13_lv_nmos[ids] $&@n.xawake.xint2.xgmin.xin1.nsg13_lv_nmos[gm] $&@n.xawake.xint2.xgmin.xin1.nsg13_lv_nmos[vgs] $&@n.xawake.xint2.xgmin.xin1.nsg13_lv_nmos[vds]"
+echo "gm xint2.xgmfb $&@n.xawake.xint2.xgmfb.xin1.nsg13_lv_nmos[ids] $&@n.xawake.xint2.xgmfb.xin1.nsg13_lv_nmos[gm] $&@n.xawake.xint2.xgmfb.xin1.nsg13_lv_nmos[vgs] $&@n.xawake.xint2.xgmfb.xin1.nsg13_lv_nmos[vds]"
+
 noise v(out) vin dec 20 1 1g
 setplot noise2
 let output_noise_mv = 1e3*onoise_total
 print output_noise_mv
 setplot const
 
-save v(out) v(xshaper.diff) vshaper#branch out_wake out_awake
+save v(out) v(xshaper.diff) vshaper#branch out_wake out_awake xawake.diff xawake.int1 xawake.calm
 tran 5n 44u 0 10n
 
 meas tran restore avg v(xshaper.diff) from=1.9u to=1.99u
@@ -100,7 +117,19 @@ meas tran base_wake  avg v(out_wake)  from=40.5u to=40.95u
 meas tran base_awake avg v(out_awake) from=40.5u to=40.95u
 meas tran top_wake   max v(out_wake)  from=41u   to=43.5u
 meas tran top_awake  max v(out_awake) from=41u   to=43.5u
+meas tran when_awake when v(out_awake)=top_awake-10u rise=1 from=41u to=43.5u
 
+meas tran dbase avg v(xawake.diff) from=40.5u to=40.95u
+meas tran d1 find v(xawake.diff) at=41.2u
+meas tran d2 find v(xawake.diff) at=41.7u
+meas tran ibase avg v(xawake.int1) from=40.5u to=40.95u
+meas tran itop min v(xawake.int1) from=41u to=43.5u
+meas tran itop_at min_at v(xawake.int1) from=41u to=43.5u
+let diff_tau_us = 0.5/ln((d1-dbase)/(d2-dbase))
+let diff_mv = 1e3*(d1-dbase)
+let int1_mv = 1e3*(itop-ibase)
+let int1_us = 1e6*(itop_at-41.01u)
+print diff_tau_us diff_mv int1_mv int1_us dbase ibase
 let peak_mv           = 1e3*(top1 - base1)
 let peak_time_us      = 1e6*(when1 - 16.01u)
 let out_dc_v          = base1
@@ -112,6 +141,8 @@ let srst_step_mv      = 1e3*(rise + fall + abs(rise - fall))/2
 let restore_error_mv  = 1e3*(restore - rest)
 let wake_baseline_mv  = 1e3*(base_wake - base_awake)
 let wake_gain_pct     = 100*((top_wake - base_wake)/(top_awake - base_awake) - 1)
+let awake_peak_mv     = 1e3*(top_awake - base_awake)
+let awake_peak_us     = 1e6*(when_awake - 41.01u)
 print peak_mv
 print peak_time_us
 print out_dc_v
@@ -121,6 +152,8 @@ print srst_step_mv
 print restore_error_mv
 print wake_baseline_mv
 print wake_gain_pct
+print awake_peak_mv
+print awake_peak_us
 .endc
 
 .end

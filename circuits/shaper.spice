@@ -6,6 +6,40 @@
 * (make tables), and the gm/ID figures in the comments are typical values.
 
 * ------------------------------------------------------------------------------
+* Long resistors as RC lines
+* ------------------------------------------------------------------------------
+
+* The kit's r3_cmc model puts half of a resistor's body capacitance at each
+* end. Every resistor whose own RC comes within a decade of a signal's time
+* constant is therefore drawn as ten series segments, which twenty segments
+* were found to match.
+.subckt shaper_rppd_line A B VSS params: length=100u
+xr1     A     n1    VSS  rppd w=0.5u l={length/10}
+xr2     n1    n2    VSS  rppd w=0.5u l={length/10}
+xr3     n2    n3    VSS  rppd w=0.5u l={length/10}
+xr4     n3    n4    VSS  rppd w=0.5u l={length/10}
+xr5     n4    n5    VSS  rppd w=0.5u l={length/10}
+xr6     n5    n6    VSS  rppd w=0.5u l={length/10}
+xr7     n6    n7    VSS  rppd w=0.5u l={length/10}
+xr8     n7    n8    VSS  rppd w=0.5u l={length/10}
+xr9     n8    n9    VSS  rppd w=0.5u l={length/10}
+xr10    n9    B     VSS  rppd w=0.5u l={length/10}
+.ends shaper_rppd_line
+
+.subckt shaper_rhigh_line A B VSS params: length=100u
+xr1     A     n1    VSS  rhigh w=0.5u l={length/10}
+xr2     n1    n2    VSS  rhigh w=0.5u l={length/10}
+xr3     n2    n3    VSS  rhigh w=0.5u l={length/10}
+xr4     n3    n4    VSS  rhigh w=0.5u l={length/10}
+xr5     n4    n5    VSS  rhigh w=0.5u l={length/10}
+xr6     n5    n6    VSS  rhigh w=0.5u l={length/10}
+xr7     n6    n7    VSS  rhigh w=0.5u l={length/10}
+xr8     n7    n8    VSS  rhigh w=0.5u l={length/10}
+xr9     n8    n9    VSS  rhigh w=0.5u l={length/10}
+xr10    n9    B     VSS  rhigh w=0.5u l={length/10}
+.ends shaper_rhigh_line
+
+* ------------------------------------------------------------------------------
 * Bias
 * ------------------------------------------------------------------------------
 
@@ -26,12 +60,31 @@ xunit   NBIAS NBIAS VSS  VSS  sg13_lv_nmos w=20u l=2u        ; unit device of th
 * what VREF can charge in the 2 us before SRST opens, because the bypass loads
 * VREF with the capacitor and the resistor's own 0.7 pF. The gates on QUIET
 * leak only a few pA, so the DC drop stays below 0.1 mV.
+*
+* The resistor is a line whose inner nodes hold most of its 0.7 pF. Charged
+* from its ends alone they settle with RC/pi^2, about 1.4 us, and after SRST
+* opens they draw on the filter capacitor, which left the woken baseline
+* 21 mV low 38 us later. The bypass therefore also reaches the three taps
+* between its quarters.
 .subckt shaper_filter VREF QUIET SRST VDD VSS
 xinvp   srstb SRST  VDD  VDD  sg13_lv_pmos w=0.6u l=0.13u
 xinvn   srstb SRST  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
-xpassn  VREF  SRST  QUIET VSS sg13_lv_nmos w=1u l=0.13u      ; bypass while SRST is high
+
+* bypass while SRST is high
+xpassn  VREF  SRST  QUIET VSS sg13_lv_nmos w=1u l=0.13u
 xpassp  VREF  srstb QUIET VDD sg13_lv_pmos w=1u l=0.13u
-xr      VREF  QUIET VSS  rhigh w=0.5u l=6800u                ; 20 Mohm, corner near 5 kHz
+xtapn1  VREF  SRST  tap1  VSS sg13_lv_nmos w=1u l=0.13u
+xtapp1  VREF  srstb tap1  VDD sg13_lv_pmos w=1u l=0.13u
+xtapn2  VREF  SRST  tap2  VSS sg13_lv_nmos w=1u l=0.13u
+xtapp2  VREF  srstb tap2  VDD sg13_lv_pmos w=1u l=0.13u
+xtapn3  VREF  SRST  tap3  VSS sg13_lv_nmos w=1u l=0.13u
+xtapp3  VREF  srstb tap3  VDD sg13_lv_pmos w=1u l=0.13u
+
+* 20 Mohm in quarters, corner near 5 kHz
+xr1     VREF  tap1  VSS  shaper_rhigh_line length=1700u
+xr2     tap1  tap2  VSS  shaper_rhigh_line length=1700u
+xr3     tap2  tap3  VSS  shaper_rhigh_line length=1700u
+xr4     tap3  QUIET VSS  shaper_rhigh_line length=1700u
 xc      QUIET VSS   cap_cmim w=28u l=28u                     ; 1.2 pF
 .ends shaper_filter
 
@@ -60,22 +113,26 @@ xw_calm CALM  VSS   cparasitic c=10f
 * Amplifier of the differentiator
 * ------------------------------------------------------------------------------
 
-* Loads and turnaround run in strong inversion to keep their noise below the
-* pair's. Their drain sensitivity is small there, so the turnaround needs no
-* cascode. L 2u keeps the mirror poles well above the loop's crossover.
+* Two stages, because the tail follows VREF and not VDD. A diode load in
+* strong inversion held the pair's drains 0.61 V under VDD and left the pair
+* at a VDS of 16 mV when hot at 1.08 V. The loads here run in moderate
+* inversion and only two of them carry signal, so the stage is no noisier.
+* The inverting input is on the diode side.
 .subckt shaper_ota INP INN OUT NBIAS NCASC VDD VSS
-xin1    left  INP   tail VSS  sg13_lv_nmos w=80u l=1u        ; 4 uA, gm/ID about 28
-xin2    right INN   tail VSS  sg13_lv_nmos w=80u l=1u
+xin1    left  INN   tail VSS  sg13_lv_nmos w=80u l=1u        ; 4 uA, gm/ID about 28
+xin2    first INP   tail VSS  sg13_lv_nmos w=80u l=1u
 xcasc0  tail  NCASC foot VSS  sg13_lv_nmos w=20u l=0.5u m=8
 xtail   foot  NBIAS VSS  VSS  sg13_lv_nmos w=20u l=2u m=8    ; eight units, 8 uA
 
-xload1  left  left  VDD  VDD  sg13_lv_pmos w=3u l=2u         ; gm/ID 7.4 from the gm/ID table
-xload2  right right VDD  VDD  sg13_lv_pmos w=3u l=2u
-xout1   OUT   left  VDD  VDD  sg13_lv_pmos w=3u l=2u
-xout2   turn  right VDD  VDD  sg13_lv_pmos w=3u l=2u
+xload1  left  left  VDD  VDD  sg13_lv_pmos w=16u l=2u        ; moderate inversion, VSG under 0.5 V
+xload2  first left  VDD  VDD  sg13_lv_pmos w=16u l=2u
 
-xturn1  turn  turn  VSS  VSS  sg13_lv_nmos w=0.8u l=2u       ; gm/ID about 7
-xturn2  OUT   turn  VSS  VSS  sg13_lv_nmos w=0.8u l=2u
+xdrive  OUT   first VDD  VDD  sg13_lv_pmos w=16u l=2u m=2    ; twice the load, 8 uA
+xcasc1  OUT   NCASC sink VSS  sg13_lv_nmos w=20u l=0.5u m=8
+xsink   sink  NBIAS VSS  VSS  sg13_lv_nmos w=20u l=2u m=8    ; eight units, matches the drive
+
+xcc     first OUT   cap_cmim w=11.5u l=11.5u                  ; 0.2 pF Miller capacitor
+xw_first first VSS  cparasitic c=5f
 .ends shaper_ota
 
 * ------------------------------------------------------------------------------
@@ -116,7 +173,7 @@ xinvp   srstb SRST  VDD  VDD  sg13_lv_pmos w=0.6u l=0.13u
 xinvn   srstb SRST  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
 xpass   A     SRST  mid  VSS  sg13_lv_nmos w=1u l=0.13u      ; well below the 4 Mohm at every corner
 xpassp  A     srstb mid  VDD  sg13_lv_pmos w=1u l=0.13u
-xr      mid   B     VSS  rhigh w=0.5u l=1500u                ; 4 Mohm beside the 2.6 Mohm of xrf
+xr      mid   B     VSS  shaper_rhigh_line length=1500u      ; 4 Mohm beside the 2.6 Mohm of xrf
 xdiode1 mid   mid   B    VSS  sg13_lv_nmos w=1u l=0.5u       ; conduct only on the large wake-up step
 xdiode2 B     B     mid  VSS  sg13_lv_nmos w=1u l=0.5u
 .ends shaper_switch
@@ -131,9 +188,9 @@ xdiode2 B     B     mid  VSS  sg13_lv_nmos w=1u l=0.5u
 * break the loop there.
 .subckt shaper_differentiator IN OUT SUM SENSE SRST NBIAS NCASC VREF VDD VSS
 xcd     SUM   IN    cap_cmim w=49u l=49u                     ; 3.6 pF, top plate on the summing node
-xcfb    SUM   OUT   cap_cmim w=10.3u l=10.3u                 ; 160 fF, Cd / 22
+xcfb    SUM   OUT   cap_cmim w=14.6u l=14.6u                 ; 160 fF, Cd / 22
 xamp    VREF  SENSE OUT  NBIAS NCASC VDD VSS shaper_ota
-xrf     OUT   SUM   VSS  rppd w=0.5u l=5200u                 ; 2.6 Mohm, tau 0.42 us with Cfb, tracks the reference's rppd
+xrf     OUT   SUM   VSS  shaper_rppd_line length=2600u       ; 2.6 Mohm, tau 0.42 us with Cfb, tracks the reference's rppd
 xreset  OUT   SUM   SRST VDD VSS shaper_switch
 xw_sum  SUM   VSS   cparasitic c=10f
 xw_out  OUT   VSS   cparasitic c=10f
@@ -148,7 +205,7 @@ xw_out  OUT   VSS   cparasitic c=10f
 * by 11% per 0.1 V. The inverted NMOS moves 3% per 0.1 V and spreads against
 * rppd. SENSE is the feedback transconductor's input.
 .subckt shaper_integrator PLUS MINUS OUT SENSE NBIAS NCASC VREF VDD VSS
-xgmin   PLUS  MINUS OUT  NBIAS NCASC VDD VSS shaper_gm length=193u ; Gm 10.8 uS
+xgmin   PLUS  MINUS OUT  NBIAS NCASC VDD VSS shaper_gm length=130u ; Gm 10.8 uS
 xgmfb   VREF  SENSE OUT  NBIAS NCASC VDD VSS shaper_gm length=471u ; Gm 5.9 uS
 xcint   VSS   OUT   VSS  VSS  sg13_lv_nmos w=10u l=3.57u m=4 ; 1.7 pF at 11.8 fF/um2, sized from the simulated peak
 xw_out  OUT   VSS   cparasitic c=10f
