@@ -188,9 +188,9 @@ xdiode2 B     B     mid  VSS  sg13_lv_nmos w=1u l=0.5u
 * break the loop there.
 .subckt shaper_differentiator IN OUT SUM SENSE SRST NBIAS NCASC VREF VDD VSS
 xcd     SUM   IN    cap_cmim w=49u l=49u                     ; 3.6 pF, top plate on the summing node
-xcfb    SUM   OUT   cap_cmim w=14.6u l=14.6u                 ; 160 fF, Cd / 22
+xcfb    SUM   OUT   cap_cmim w=13.0u l=13.0u                 ; 160 fF, Cd / 22
 xamp    VREF  SENSE OUT  NBIAS NCASC VDD VSS shaper_ota
-xrf     OUT   SUM   VSS  shaper_rppd_line length=2600u       ; 2.6 Mohm, tau 0.42 us with Cfb, tracks the reference's rppd
+xrf     OUT   SUM   VSS  shaper_rppd_line length=3200u       ; 2.6 Mohm, tau 0.42 us with Cfb, tracks the reference's rppd
 xreset  OUT   SUM   SRST VDD VSS shaper_switch
 xw_sum  SUM   VSS   cparasitic c=10f
 xw_out  OUT   VSS   cparasitic c=10f
@@ -207,7 +207,7 @@ xw_out  OUT   VSS   cparasitic c=10f
 .subckt shaper_integrator PLUS MINUS OUT SENSE NBIAS NCASC VREF VDD VSS
 xgmin   PLUS  MINUS OUT  NBIAS NCASC VDD VSS shaper_gm length=130u ; Gm 10.8 uS
 xgmfb   VREF  SENSE OUT  NBIAS NCASC VDD VSS shaper_gm length=471u ; Gm 5.9 uS
-xcint   VSS   OUT   VSS  VSS  sg13_lv_nmos w=10u l=3.57u m=4 ; 1.7 pF at 11.8 fF/um2, sized from the simulated peak
+xcint   VSS   OUT   VSS  VSS  sg13_lv_nmos w=10u l=4.6u m=4 ; 1.7 pF at 11.8 fF/um2, sized from the simulated peak
 xw_out  OUT   VSS   cparasitic c=10f
 .ends shaper_integrator
 
