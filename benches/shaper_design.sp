@@ -76,7 +76,8 @@ xawake  in_awake out_awake srst_awake ish_awake vref_awake vdd 0 shaper
 .control
 set num_threads=1
 
-* amplifier operating point
+* operating points of the awake copy: ids, vgs, vds, vdsat, gm and gds of
+* the differentiator's amplifier, then the integrators' capacitors and inputs
 op
 echo "ota xin1    $&@n.xawake.xdiff.xamp.xin1.nsg13_lv_nmos[ids] $&@n.xawake.xdiff.xamp.xin1.nsg13_lv_nmos[vgs] $&@n.xawake.xdiff.xamp.xin1.nsg13_lv_nmos[vds] $&@n.xawake.xdiff.xamp.xin1.nsg13_lv_nmos[vdss] $&@n.xawake.xdiff.xamp.xin1.nsg13_lv_nmos[gm] $&@n.xawake.xdiff.xamp.xin1.nsg13_lv_nmos[gds]"
 echo "ota xin2    $&@n.xawake.xdiff.xamp.xin2.nsg13_lv_nmos[ids] $&@n.xawake.xdiff.xamp.xin2.nsg13_lv_nmos[vgs] $&@n.xawake.xdiff.xamp.xin2.nsg13_lv_nmos[vds] $&@n.xawake.xdiff.xamp.xin2.nsg13_lv_nmos[vdss] $&@n.xawake.xdiff.xamp.xin2.nsg13_lv_nmos[gm] $&@n.xawake.xdiff.xamp.xin2.nsg13_lv_nmos[gds]"
@@ -98,7 +99,7 @@ let output_noise_mv = 1e3*onoise_total
 print output_noise_mv
 setplot const
 
-save v(out) v(xshaper.diff) vshaper#branch out_wake out_awake xawake.diff xawake.int1 xawake.calm
+save v(out) v(xshaper.diff) vshaper#branch out_wake out_awake xawake.diff xawake.int1
 tran 5n 44u 0 10n
 
 meas tran restore avg v(xshaper.diff) from=1.9u to=1.99u
@@ -119,17 +120,14 @@ meas tran top_wake   max v(out_wake)  from=41u   to=43.5u
 meas tran top_awake  max v(out_awake) from=41u   to=43.5u
 meas tran when_awake when v(out_awake)=top_awake-10u rise=1 from=41u to=43.5u
 
-meas tran dbase avg v(xawake.diff) from=40.5u to=40.95u
-meas tran d1 find v(xawake.diff) at=41.2u
-meas tran d2 find v(xawake.diff) at=41.7u
-meas tran ibase avg v(xawake.int1) from=40.5u to=40.95u
-meas tran itop min v(xawake.int1) from=41u to=43.5u
-meas tran itop_at min_at v(xawake.int1) from=41u to=43.5u
-let diff_tau_us = 0.5/ln((d1-dbase)/(d2-dbase))
-let diff_mv = 1e3*(d1-dbase)
-let int1_mv = 1e3*(itop-ibase)
-let int1_us = 1e6*(itop_at-41.01u)
-print diff_tau_us diff_mv int1_mv int1_us dbase ibase
+* stages of the awake copy
+meas tran diff_base  avg v(xawake.diff) from=40.5u to=40.95u
+meas tran diff_early find v(xawake.diff) at=41.2u
+meas tran diff_late  find v(xawake.diff) at=41.7u
+meas tran int1_base  avg v(xawake.int1) from=40.5u to=40.95u
+meas tran int1_top   min v(xawake.int1) from=41u to=43.5u
+meas tran int1_at    min_at v(xawake.int1) from=41u to=43.5u
+
 let peak_mv           = 1e3*(top1 - base1)
 let peak_time_us      = 1e6*(when1 - 16.01u)
 let out_dc_v          = base1
@@ -143,6 +141,10 @@ let wake_baseline_mv  = 1e3*(base_wake - base_awake)
 let wake_gain_pct     = 100*((top_wake - base_wake)/(top_awake - base_awake) - 1)
 let awake_peak_mv     = 1e3*(top_awake - base_awake)
 let awake_peak_us     = 1e6*(when_awake - 41.01u)
+let diff_tau_us       = 0.5/ln((diff_early - diff_base)/(diff_late - diff_base))
+let diff_mv           = 1e3*(diff_early - diff_base)
+let int1_mv           = 1e3*(int1_top - int1_base)
+let int1_time_us      = 1e6*(int1_at - 41.01u)
 print peak_mv
 print peak_time_us
 print out_dc_v
@@ -154,6 +156,10 @@ print wake_baseline_mv
 print wake_gain_pct
 print awake_peak_mv
 print awake_peak_us
+print diff_tau_us
+print diff_mv
+print int1_mv
+print int1_time_us
 .endc
 
 .end

@@ -11,8 +11,7 @@
 
 * The kit's r3_cmc model puts half of a resistor's body capacitance at each
 * end. Every resistor whose own RC comes within a decade of a signal's time
-* constant is therefore drawn as ten series segments, which twenty segments
-* were found to match.
+* constant is therefore drawn as ten series segments.
 .subckt shaper_rppd_line A B VSS params: length=100u
 xr1     A     n1    VSS  rppd w=0.5u l={length/10}
 xr2     n1    n2    VSS  rppd w=0.5u l={length/10}
@@ -114,8 +113,8 @@ xw_calm CALM  VSS   cparasitic c=10f
 * ------------------------------------------------------------------------------
 
 * Two stages, because the tail follows VREF and not VDD. A diode load in
-* strong inversion held the pair's drains 0.61 V under VDD and left the pair
-* at a VDS of 16 mV when hot at 1.08 V. The loads here run in moderate
+* strong inversion held the pair's drains 0.63 V under VDD and left the pair
+* at a VDS of 31 mV at slow_hot. The loads here run in moderate
 * inversion and only two of them carry signal, so the stage is no noisier.
 * The inverting input is on the diode side.
 .subckt shaper_ota INP INN OUT NBIAS NCASC VDD VSS
@@ -139,7 +138,9 @@ xw_first first VSS  cparasitic c=5f
 * Degenerated transconductor, Gm = 2 / (2/gm + n Rs)
 * ------------------------------------------------------------------------------
 
-* Split tails keep the DC drop off Rs, so a long Rs costs no headroom.
+* Split tails keep the DC drop off Rs, so a long Rs costs no headroom. Rs
+* stays lumped because its own RC is below 11 ns, more than a decade under
+* every time constant of the signal.
 .subckt shaper_gm INP INN OUT NBIAS NCASC VDD VSS params: length=100u
 xin1    left  INP   src1 VSS  sg13_lv_nmos w=20u l=2u        ; unit device at 1 uA, gm = ln(8)/R
 xin2    right INN   src2 VSS  sg13_lv_nmos w=20u l=2u
@@ -173,31 +174,35 @@ xinvp   srstb SRST  VDD  VDD  sg13_lv_pmos w=0.6u l=0.13u
 xinvn   srstb SRST  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u
 xpass   A     SRST  mid  VSS  sg13_lv_nmos w=1u l=0.13u      ; well below the 4 Mohm at every corner
 xpassp  A     srstb mid  VDD  sg13_lv_pmos w=1u l=0.13u
-xr      mid   B     VSS  shaper_rhigh_line length=1500u      ; 4 Mohm beside the 2.6 Mohm of xrf
+xr      mid   B     VSS  shaper_rhigh_line length=1500u      ; 4 Mohm beside the 1.66 Mohm of xrf
 xdiode1 mid   mid   B    VSS  sg13_lv_nmos w=1u l=0.5u       ; conduct only on the large wake-up step
 xdiode2 B     B     mid  VSS  sg13_lv_nmos w=1u l=0.5u
 .ends shaper_switch
 
 * ------------------------------------------------------------------------------
-* Differentiator, gain Cd/Cfb = 22, DC gain 1
+* Differentiator, gain Cd/Cfb = 14, DC gain 1
 * ------------------------------------------------------------------------------
 
 * The DC feedback is an rppd resistor. A divided transconductor in its place
 * had 100 nA mirror branches whose noise was four times 4kT/R. SENSE is the
 * amplifier's inverting input, tied to SUM in the shaper, so a testbench can
 * break the loop there.
+*
+* The resistor's own body capacitance (0.3 pF) is distributed along it and
+* slows the stage once the line's RC nears Rf Cfb. That RC grows with the
+* square of R, so Rf is held to 1.66 Mohm, with the larger Cfb this needs.
 .subckt shaper_differentiator IN OUT SUM SENSE SRST NBIAS NCASC VREF VDD VSS
 xcd     SUM   IN    cap_cmim w=49u l=49u                     ; 3.6 pF, top plate on the summing node
-xcfb    SUM   OUT   cap_cmim w=13.0u l=13.0u                 ; 160 fF, Cd / 22
+xcfb    SUM   OUT   cap_cmim w=13u l=13u                     ; 255 fF, Cd / 14
 xamp    VREF  SENSE OUT  NBIAS NCASC VDD VSS shaper_ota
-xrf     OUT   SUM   VSS  shaper_rppd_line length=3200u       ; 2.6 Mohm, tau 0.42 us with Cfb, tracks the reference's rppd
+xrf     OUT   SUM   VSS  shaper_rppd_line length=3200u       ; 1.66 Mohm, tau 0.42 us with Cfb, tracks the reference's rppd
 xreset  OUT   SUM   SRST VDD VSS shaper_switch
 xw_sum  SUM   VSS   cparasitic c=10f
 xw_out  OUT   VSS   cparasitic c=10f
 .ends shaper_differentiator
 
 * ------------------------------------------------------------------------------
-* Integrator, gain Gm_in/Gm_fb = 1.84
+* Integrator, gain Gm_in/Gm_fb = 2.25
 * ------------------------------------------------------------------------------
 
 * The capacitor is an NMOS gate in inversion (source, drain and bulk at VSS).
@@ -205,9 +210,9 @@ xw_out  OUT   VSS   cparasitic c=10f
 * by 11% per 0.1 V. The inverted NMOS moves 3% per 0.1 V and spreads against
 * rppd. SENSE is the feedback transconductor's input.
 .subckt shaper_integrator PLUS MINUS OUT SENSE NBIAS NCASC VREF VDD VSS
-xgmin   PLUS  MINUS OUT  NBIAS NCASC VDD VSS shaper_gm length=130u ; Gm 10.8 uS
+xgmin   PLUS  MINUS OUT  NBIAS NCASC VDD VSS shaper_gm length=130u ; Gm 13.3 uS
 xgmfb   VREF  SENSE OUT  NBIAS NCASC VDD VSS shaper_gm length=471u ; Gm 5.9 uS
-xcint   VSS   OUT   VSS  VSS  sg13_lv_nmos w=10u l=4.6u m=4 ; 1.7 pF at 11.8 fF/um2, sized from the simulated peak
+xcint   VSS   OUT   VSS  VSS  sg13_lv_nmos w=10u l=4.6u m=4 ; 2.2 pF at 11.8 fF/um2, sized from the simulated peak
 xw_out  OUT   VSS   cparasitic c=10f
 .ends shaper_integrator
 
