@@ -145,6 +145,38 @@ as they stand are those of the README.
    was tied to the differentiator output, so the second integrator's margin
    was taken at a wrong operating point. The wiring was corrected.
 
+2.16 Differentiator amplifier out of saturation when hot at low supply
+   Strong-inversion PMOS diode loads held the input pair's drains 0.63 V
+   under VDD while the tail follows VREF, so the pair ran at a VDS of 31 mV
+   at slow_hot, and its open-loop gain of about 106 left a gain error near
+   20% against a noise gain of 23. The pulse bench gave 34.0 mV/fC and
+   1.68 us at slow_hot (``signoff sim ... pulse --corner slow_hot``). The
+   amplifier now has two stages, with moderate-inversion loads, a PMOS second
+   stage and a 0.2 pF Miller capacitor. The pair keeps at least 0.13 V of VDS
+   and the gain is about 3000 at slow_hot (shaper_design).
+
+2.17 Lumped rppd hid the feedback line
+   The kit's r3_cmc model puts half of a resistor's body capacitance at each
+   end. Split into ten segments, the 2.6 Mohm feedback resistor raised the
+   typical gain from 102.98 to 124.05 mV/fC (pulse, typical). The line's RC
+   grows with the square of R and stayed near the differentiator's time
+   constant. Every long resistor of the shaper is now a ten-segment line, and
+   Rf is 1.66 Mohm with Cfb raised to 255 fF.
+
+2.18 Segmented filter resistor spoiled the wake-up
+   Charged from its ends alone, the inner nodes of the 20 Mohm filter line
+   settle with RC/pi^2 (about 1.4 us). After SRST opened they drew on the
+   filter capacitor, and the woken baseline was 21.3 mV low at 38.5 us
+   (shaper_design, typical). The bypass also drives three taps between the
+   line's quarters, which gives 0.58 mV at typical and 0.33 mV at slow_hot.
+
+2.19 Gain and INL high after both repairs
+   With the two-stage amplifier and the segmented lines the chain reached
+   152.8 mV/fC with an INL of 1.56% at typical and 2.59% at slow_hot (pulse).
+   Cd/Cfb went from 22 to 14 and the integrator input Gm to 13.3 uS, which
+   lowers the swings, and the integrator capacitors were recentred to a
+   0.98 us peak at typical from the simulated peak.
+
 3. Reference and follower
 =========================
 
