@@ -16,6 +16,7 @@ csa design bench, wake-up and 1 fC electron pulse at 5 pF
 .param tq    = 60u
 .param twake = 0.5u
 .param trel  = {twake + 2u}
+.param hold  = 1
 .csparam tq    = {tq}
 .csparam twake = {twake}
 .csparam trel  = {trel}
@@ -28,7 +29,7 @@ vvdd    VDD     0       {vdd}
 vcsa    VDD     VDDCSA  0
 vvss    VSS     0       0
 vlow    LOW     VSS     0
-vsrstin SRSTIN  VSS     pwl(0 {vdd} {trel} {vdd} {trel+1n} 0)
+vsrstin SRSTIN  VSS     pwl(0 {vdd*hold} {trel} {vdd*hold} {trel+1n} 0)
 vpdin   PDIN    VSS     pwl(0 {vdd} {twake} {vdd} {twake+1n} 0)
 xbuf_pd PD      LOW     VDD VSS  sg13g2_buf_1
 xbuf_sr SRST    SRSTIN  VDD VSS  sg13g2_buf_1
@@ -93,7 +94,7 @@ xcsaw   INW OUTW SRST ICSANW ICSAPW IRSTW VDDCSAW VSS  csa
 set num_threads=1
 option method=gear reltol=1e-4
 save v(in) v(out) v(xcsa.xamp.fold) i(vcsa) v(inw) v(outw) i(vcsaw)
-save @n.xcsa.xfb.xrepl.nsg13_lv_nmos[ids] @n.xcsaw.xfb.xrepl.nsg13_lv_nmos[ids]
+save @n.xcsa.xfb.xrepl.nsg13_lv_nmos[ids] @n.xcsaw.xfb.xrepl.nsg13_lv_nmos[ids] v(irst) v(xcsa.vr)
 
 * input gate current, positive out of the gate into IN
 op
@@ -224,5 +225,16 @@ if t20 > -1e29
     echo "tau_f_us = $&tau_f"
   end
 end
+
+* awake operating point
+* IRST settles over hundreds of us after SRST opens, so the reset pair is
+* judged here, with SRST low from the start, and not from the transient.
+alterparam hold=0
+reset
+op
+let replica_vgs_mv = (v(irst) - v(xcsa.vr))*1e3
+let replica_current_na = @n.xcsa.xfb.xrepl.nsg13_lv_nmos[ids]*1e9
+let reset_vds_mv = (v(in) - v(out))*1e3
+print replica_vgs_mv replica_current_na reset_vds_mv
 .endc
 .end

@@ -5,11 +5,14 @@
 * ------------------------------------------------------------------------------
 * Supplies and control pins
 * ------------------------------------------------------------------------------
-* Four copies of the csa, each with its own bias block, share the supply: A has
+* Five copies of the csa, each with its own bias block, share the supply: A has
 * the probe in the charge loop, S the same with SRST closed, B the probe in the
-* fold booster loop and L the probe in the load booster loop. The charge loop
-* is broken at the amplifier input, where it meets the second path from the
-* output through the cascode gate and the input replica to the reset gate.
+* fold booster loop, L the probe in the load booster loop and R the probe in
+* the input replica's loop. The charge loop is broken at the amplifier input,
+* where it meets the second path from the output through the cascode gate and
+* the input replica to the reset gate. Every copy drives the shaper's own
+* differentiator, with its bias and reference filter, as in the channel. A
+* sixth bias block, Q, has the probe in its core loop at the follower xshift.
 
 vvdd    VDD     0       {vdd}
 vvss    VSS     0       0
@@ -24,76 +27,120 @@ xbuf_hi SRSTHI  HIGH    VDD VSS  sg13g2_buf_1
 * ------------------------------------------------------------------------------
 
 xref_a    PD ICSAN_A ICSAP_A IRST_A ISH_A ISF_A VREF_A VDD VSS    bias
-xish_a    ISH_A ISH_A VSS VSS  sg13_lv_nmos w=20u l=2u
 xisf_a    ISF_A ISF_A VSS VSS  sg13_lv_nmos w=4u l=1u
 xbias_a   ICSAN_A PB_A ICSAP_A NF_A PF_A NS_A SRSTLOW SRSTB_A VDD VSS  csa_bias
 xamp_a    GATE_A OUT_A CG_A NF_A PF_A VDD VSS                          csa_amp
-xrep_a    CG_A NF_A PF_A ICSAP_A VR_A VDD VSS                          csa_replica
+xrep_a    CG_A NF_A PF_A ICSAP_A VR_A VR_A VDD VSS                         csa_replica
 xfb_a     IN_A OUT_A SRSTLOW SRSTB_A VR_A IRST_A NF_A NS_A VDD VSS     csa_feedback
 vprobe_a  IN_A  GATE_A  dc 0 ac 0
 iprobe_a  0     IN_A    dc 0 ac 0
 cdet_a    IN_A  VSS     {cdet}
-xcd_a     OUT_A VIRT_A  cap_cmim w=28.3u l=28.3u
-vvirt_a   VIRT_A VSS    0.55
+xsb_a     ISH_A NBIAS_A VSS                                    shaper_bias
+xsf_a     VREF_A QUIET_A SRSTLOW VDD VSS                           shaper_filter
+xsd_a     OUT_A DIFF_A SUM_A SUM_A SRSTLOW NBIAS_A ISH_A QUIET_A VDD VSS  shaper_differentiator
 xw_a      OUT_A VSS     cparasitic c=30f
+xw_qa     QUIET_A VSS   cparasitic c=10f
+xw_da     DIFF_A VSS    cparasitic c=10f
 
 * ------------------------------------------------------------------------------
 * Charge loop, SRST closed
 * ------------------------------------------------------------------------------
 
 xref_s    PD ICSAN_S ICSAP_S IRST_S ISH_S ISF_S VREF_S VDD VSS    bias
-xish_s    ISH_S ISH_S VSS VSS  sg13_lv_nmos w=20u l=2u
 xisf_s    ISF_S ISF_S VSS VSS  sg13_lv_nmos w=4u l=1u
 xbias_s   ICSAN_S PB_S ICSAP_S NF_S PF_S NS_S SRSTHI SRSTB_S VDD VSS   csa_bias
 xamp_s    GATE_S OUT_S CG_S NF_S PF_S VDD VSS                          csa_amp
-xrep_s    CG_S NF_S PF_S ICSAP_S VR_S VDD VSS                          csa_replica
+xrep_s    CG_S NF_S PF_S ICSAP_S VR_S VR_S VDD VSS                         csa_replica
 xfb_s     IN_S OUT_S SRSTHI SRSTB_S VR_S IRST_S NF_S NS_S VDD VSS      csa_feedback
 vprobe_s  IN_S  GATE_S  dc 0 ac 0
 iprobe_s  0     IN_S    dc 0 ac 0
 cdet_s    IN_S  VSS     {cdet}
-xcd_s     OUT_S VIRT_S  cap_cmim w=28.3u l=28.3u
-vvirt_s   VIRT_S VSS    0.55
+xsb_s     ISH_S NBIAS_S VSS                                    shaper_bias
+xsf_s     VREF_S QUIET_S SRSTHI VDD VSS                           shaper_filter
+xsd_s     OUT_S DIFF_S SUM_S SUM_S SRSTHI NBIAS_S ISH_S QUIET_S VDD VSS  shaper_differentiator
 xw_s      OUT_S VSS     cparasitic c=30f
+xw_qs     QUIET_S VSS   cparasitic c=10f
+xw_ds     DIFF_S VSS    cparasitic c=10f
 
 * ------------------------------------------------------------------------------
 * Fold booster loop
 * ------------------------------------------------------------------------------
 
 xref_b    PD ICSAN_B ICSAP_B IRST_B ISH_B ISF_B VREF_B VDD VSS    bias
-xish_b    ISH_B ISH_B VSS VSS  sg13_lv_nmos w=20u l=2u
 xisf_b    ISF_B ISF_B VSS VSS  sg13_lv_nmos w=4u l=1u
 xbias_b   ICSAN_B PB_B ICSAP_B NF_B PF_B NS_B SRSTLOW SRSTB_B VDD VSS  csa_bias
 xcore_b   IN_B OUT_B FOLD_B CG_B LOADC_B PG_B NF_B PF_B VDD VSS        csa_core
 xboost_b  FOLD_B BOOST_B NF_B VDD VSS                                  csa_booster
 xlboost_b LOADC_B PG_B NF_B VDD VSS                                    csa_load_booster
-xrep_b    CG_B NF_B PF_B ICSAP_B VR_B VDD VSS                          csa_replica
+xrep_b    CG_B NF_B PF_B ICSAP_B VR_B VR_B VDD VSS                         csa_replica
 xfb_b     IN_B OUT_B SRSTLOW SRSTB_B VR_B IRST_B NF_B NS_B VDD VSS     csa_feedback
 vprobe_b  BOOST_B CG_B  dc 0 ac 0
 iprobe_b  0     BOOST_B dc 0 ac 0
 cdet_b    IN_B  VSS     {cdet}
-xcd_b     OUT_B VIRT_B  cap_cmim w=28.3u l=28.3u
-vvirt_b   VIRT_B VSS    0.55
+xsb_b     ISH_B NBIAS_B VSS                                    shaper_bias
+xsf_b     VREF_B QUIET_B SRSTLOW VDD VSS                           shaper_filter
+xsd_b     OUT_B DIFF_B SUM_B SUM_B SRSTLOW NBIAS_B ISH_B QUIET_B VDD VSS  shaper_differentiator
 xw_b      OUT_B VSS     cparasitic c=30f
+xw_qb     QUIET_B VSS   cparasitic c=10f
+xw_db     DIFF_B VSS    cparasitic c=10f
 
 * ------------------------------------------------------------------------------
 * Load booster loop
 * ------------------------------------------------------------------------------
 
 xref_l    PD ICSAN_L ICSAP_L IRST_L ISH_L ISF_L VREF_L VDD VSS    bias
-xish_l    ISH_L ISH_L VSS VSS  sg13_lv_nmos w=20u l=2u
 xisf_l    ISF_L ISF_L VSS VSS  sg13_lv_nmos w=4u l=1u
 xbias_l   ICSAN_L PB_L ICSAP_L NF_L PF_L NS_L SRSTLOW SRSTB_L VDD VSS  csa_bias
 xcore_l   IN_L OUT_L FOLD_L CG_L LOADC_L PG_L NF_L PF_L VDD VSS        csa_core
 xboost_l  FOLD_L CG_L NF_L VDD VSS                                     csa_booster
 xlboost_l LOADC_L BOOST_L NF_L VDD VSS                                 csa_load_booster
-xrep_l    CG_L NF_L PF_L ICSAP_L VR_L VDD VSS                          csa_replica
+xrep_l    CG_L NF_L PF_L ICSAP_L VR_L VR_L VDD VSS                         csa_replica
 xfb_l     IN_L OUT_L SRSTLOW SRSTB_L VR_L IRST_L NF_L NS_L VDD VSS     csa_feedback
 vprobe_l  BOOST_L PG_L  dc 0 ac 0
 iprobe_l  0     BOOST_L dc 0 ac 0
 cdet_l    IN_L  VSS     {cdet}
-xcd_l     OUT_L VIRT_L  cap_cmim w=28.3u l=28.3u
-vvirt_l   VIRT_L VSS    0.55
+xsb_l     ISH_L NBIAS_L VSS                                    shaper_bias
+xsf_l     VREF_L QUIET_L SRSTLOW VDD VSS                           shaper_filter
+xsd_l     OUT_L DIFF_L SUM_L SUM_L SRSTLOW NBIAS_L ISH_L QUIET_L VDD VSS  shaper_differentiator
 xw_l      OUT_L VSS     cparasitic c=30f
+xw_ql     QUIET_L VSS   cparasitic c=10f
+xw_dl     DIFF_L VSS    cparasitic c=10f
+
+* ------------------------------------------------------------------------------
+* Input replica loop
+* ------------------------------------------------------------------------------
+
+xref_r    PD ICSAN_R ICSAP_R IRST_R ISH_R ISF_R VREF_R VDD VSS    bias
+xisf_r    ISF_R ISF_R VSS VSS  sg13_lv_nmos w=4u l=1u
+xbias_r   ICSAN_R PB_R ICSAP_R NF_R PF_R NS_R SRSTLOW SRSTB_R VDD VSS  csa_bias
+xamp_r    IN_R OUT_R CG_R NF_R PF_R VDD VSS                            csa_amp
+xrep_r    CG_R NF_R PF_R ICSAP_R VR_R SENSE_R VDD VSS                  csa_replica
+xfb_r     IN_R OUT_R SRSTLOW SRSTB_R VR_R IRST_R NF_R NS_R VDD VSS     csa_feedback
+vprobe_r  VR_R  SENSE_R dc 0 ac 0
+iprobe_r  0     VR_R    dc 0 ac 0
+cdet_r    IN_R  VSS     {cdet}
+xsb_r     ISH_R NBIAS_R VSS                                    shaper_bias
+xsf_r     VREF_R QUIET_R SRSTLOW VDD VSS                       shaper_filter
+xsd_r     OUT_R DIFF_R SUM_R SUM_R SRSTLOW NBIAS_R ISH_R QUIET_R VDD VSS  shaper_differentiator
+xw_r      OUT_R VSS     cparasitic c=30f
+xw_qr     QUIET_R VSS   cparasitic c=10f
+xw_dr     DIFF_R VSS    cparasitic c=10f
+
+* ------------------------------------------------------------------------------
+* Reference core loop
+* ------------------------------------------------------------------------------
+* The outputs go into diode loads like those of the blocks, which leave the
+* core loop as it is in the channel.
+
+xref_q    PD ICSAN_Q ICSAP_Q IRST_Q ISH_Q ISF_Q VREF_Q DRIVE_Q SHIFT_Q VDD VSS  bias_core
+vprobe_q  DRIVE_Q SHIFT_Q dc 0 ac 0
+iprobe_q  0     DRIVE_Q dc 0 ac 0
+xicsan_q  ICSAN_Q ICSAN_Q VSS VSS  sg13_lv_nmos w=3u l=1u
+xicsap_q  ICSAP_Q ICSAP_Q VDD VDD  sg13_lv_pmos w=20u l=2u
+xirst_q   IRST_Q IRST_Q VSS VSS    sg13_lv_nmos w=1u l=1u
+xish_q    ISH_Q NBIAS_Q VSS                                    shaper_bias
+xisf_q    ISF_Q ISF_Q VSS VSS      sg13_lv_nmos w=4u l=1u
+xw_vref_q VREF_Q VSS    cparasitic c=15f
 
 * ------------------------------------------------------------------------------
 * Wire loads between the blocks
@@ -111,6 +158,9 @@ xw_irst_b  IRST_B  VSS cparasitic c=10f
 xw_icsan_l ICSAN_L VSS cparasitic c=10f
 xw_icsap_l ICSAP_L VSS cparasitic c=10f
 xw_irst_l  IRST_L  VSS cparasitic c=10f
+xw_icsan_r ICSAN_R VSS cparasitic c=10f
+xw_icsap_r ICSAP_R VSS cparasitic c=10f
+xw_irst_r  IRST_R  VSS cparasitic c=10f
 
 .control
 set num_threads=1
@@ -123,12 +173,15 @@ option method=gear reltol=1e-3
 * with the supplies ramped over 10 us.
 optran 1 1 1 0.1u 1m 10u
 save v(in_a) v(gate_a) v(out_a) i(vprobe_a) v(in_s) i(vprobe_s) v(boost_b) i(vprobe_b) v(boost_l) i(vprobe_l)
+save v(vr_r) i(vprobe_r) v(drive_q) i(vprobe_q)
 
 * voltage injection
 alter vprobe_a acmag=1
 alter vprobe_s acmag=1
 alter vprobe_b acmag=1
 alter vprobe_l acmag=1
+alter vprobe_r acmag=1
+alter vprobe_q acmag=1
 ac dec 40 1 10g
 set csa_voltage = $curplot
 let gain = db(v(out_a)/v(gate_a))
@@ -138,10 +191,14 @@ alter vprobe_a acmag=0
 alter vprobe_s acmag=0
 alter vprobe_b acmag=0
 alter vprobe_l acmag=0
+alter vprobe_r acmag=0
+alter vprobe_q acmag=0
 alter iprobe_a acmag=1
 alter iprobe_s acmag=1
 alter iprobe_b acmag=1
 alter iprobe_l acmag=1
+alter iprobe_r acmag=1
+alter iprobe_q acmag=1
 ac dec 40 1 10g
 set csa_current = $curplot
 
@@ -150,14 +207,20 @@ let loop_a = -1/(1 - 1/(2*({$csa_voltage}.i(vprobe_a)*{$csa_current}.v(in_a) - {
 let loop_s = -1/(1 - 1/(2*({$csa_voltage}.i(vprobe_s)*{$csa_current}.v(in_s) - {$csa_voltage}.v(in_s)*{$csa_current}.i(vprobe_s)) + {$csa_voltage}.v(in_s) + {$csa_current}.i(vprobe_s)))
 let loop_b = -1/(1 - 1/(2*({$csa_voltage}.i(vprobe_b)*{$csa_current}.v(boost_b) - {$csa_voltage}.v(boost_b)*{$csa_current}.i(vprobe_b)) + {$csa_voltage}.v(boost_b) + {$csa_current}.i(vprobe_b)))
 let loop_l = -1/(1 - 1/(2*({$csa_voltage}.i(vprobe_l)*{$csa_current}.v(boost_l) - {$csa_voltage}.v(boost_l)*{$csa_current}.i(vprobe_l)) + {$csa_voltage}.v(boost_l) + {$csa_current}.i(vprobe_l)))
+let loop_r = -1/(1 - 1/(2*({$csa_voltage}.i(vprobe_r)*{$csa_current}.v(vr_r) - {$csa_voltage}.v(vr_r)*{$csa_current}.i(vprobe_r)) + {$csa_voltage}.v(vr_r) + {$csa_current}.i(vprobe_r)))
+let loop_q = -1/(1 - 1/(2*({$csa_voltage}.i(vprobe_q)*{$csa_current}.v(drive_q) - {$csa_voltage}.v(drive_q)*{$csa_current}.i(vprobe_q)) + {$csa_voltage}.v(drive_q) + {$csa_current}.i(vprobe_q)))
 let mag_a = db(loop_a)
 let mag_s = db(loop_s)
 let mag_b = db(loop_b)
 let mag_l = db(loop_l)
+let mag_r = db(loop_r)
+let mag_q = db(loop_q)
 let phase_a = 180 + cph(loop_a)*180/pi
 let phase_s = 180 + cph(loop_s)*180/pi
 let phase_b = 180 + cph(loop_b)*180/pi
 let phase_l = 180 + cph(loop_l)*180/pi
+let phase_r = 180 + cph(loop_r)*180/pi
+let phase_q = 180 + cph(loop_q)*180/pi
 let index = vector(length(mag_a))
 let last = length(mag_a) - 1
 
@@ -202,6 +265,20 @@ if k < last
   if mag_s[0] > 0
     let srst_margin_deg = phase_s[k] + (phase_s[k+1] - phase_s[k])*mag_s[k]/(mag_s[k] - mag_s[k+1])
     print srst_margin_deg
+  end
+end
+let k = vecmax((mag_r gt 0)*index)
+if k < last
+  if mag_r[0] > 0
+    let replica_margin_deg = phase_r[k] + (phase_r[k+1] - phase_r[k])*mag_r[k]/(mag_r[k] - mag_r[k+1])
+    print replica_margin_deg
+  end
+end
+let k = vecmax((mag_q gt 0)*index)
+if k < last
+  if mag_q[0] > 0
+    let reference_margin_deg = phase_q[k] + (phase_q[k+1] - phase_q[k])*mag_q[k]/(mag_q[k] - mag_q[k+1])
+    print reference_margin_deg
   end
 end
 

@@ -5,7 +5,7 @@
 * Devices are sized from the gm/ID tables that scripts/gmid_tables.py writes
 * (make tables), and the gm/ID figures in the comments are typical values.
 
-.subckt bias PD ICSAN ICSAP IRST ISH ISF VREF VDD VSS
+.subckt bias_core PD ICSAN ICSAP IRST ISH ISF VREF DRIVE SHIFT VDD VSS
 
 * ------------------------------------------------------------------------------
 * Power-down control
@@ -36,7 +36,7 @@ xm2     d2    vn   sr   VSS  sg13_lv_nmos w=20u l=2u m=8
 
 * A plain diode would leave xm1 at VDS = VGS, only 2 U_T at fast_hot, so
 * the gate is driven by a follower from the cascoded drain instead.
-xshift  vddi  drive vn  VSS  sg13_lv_nmos w=1u l=8u        ; strong inversion, holds drive about 0.4 V above vn
+xshift  vddi  SHIFT vn  VSS  sg13_lv_nmos w=1u l=8u        ; strong inversion, holds drive about 0.4 V above vn
 xshiftl vn    vn   VSS  VSS  sg13_lv_nmos w=20u l=1u       ; 0.5 to 1.3 uA, sets the follower's current
 
 * R sets I_unit = U_T ln(K_eff) / R, K_eff about 9.8 with the cascodes
@@ -116,4 +116,22 @@ xw_drive drive VSS  cparasitic c=10f
 xw_rstp  rstp  VSS  cparasitic c=10f
 xw_vddi  vddi  VSS  cparasitic c=10f
 
+* ------------------------------------------------------------------------------
+* Core loop compensation
+* ------------------------------------------------------------------------------
+
+* The loop through xshift has its second pole at vn, which carries the gates
+* of xm1 and xm2, so drive gets the dominant pole here.
+xcdrive  drive VSS  cap_cmim w=14u l=14u                    ; 0.3 pF
+
+.ends bias_core
+
+* ------------------------------------------------------------------------------
+* Reference
+* ------------------------------------------------------------------------------
+
+* The core's follower input SHIFT is a port, so that a testbench can break the
+* loop through xshift there.
+.subckt bias PD ICSAN ICSAP IRST ISH ISF VREF VDD VSS
+xcore   PD ICSAN ICSAP IRST ISH ISF VREF drive drive VDD VSS  bias_core
 .ends bias

@@ -120,10 +120,11 @@ xw_fold FOLD  VSS   cparasitic c=30f
 * A 1/200 copy of the amplifier in unity feedback. Its cascode shares the main
 * cascode gate, so the copy of the input device sees the fold-node drain voltage
 * and VR lands on the input's DC voltage. A plain diode would sit 11 mV low
-* from drain-induced barrier lowering and cut I_A0 by a third.
+* from drain-induced barrier lowering and cut I_A0 by a third. SENSE is the
+* copy's input gate, tied to VR in the csa, so a testbench can break the loop.
 
-.subckt csa_replica CG NB PB PC VR VDD VSS
-xrinput RFOLD  VR   VDD    VDD  sg13_lv_pmos w=5u l=0.15u            $ one finger of the input, 1/200
+.subckt csa_replica CG NB PB PC VR SENSE VDD VSS
+xrinput RFOLD  SENSE VDD   VDD  sg13_lv_pmos w=5u l=0.15u            $ one finger of the input, 1/200
 xrsink  RFOLD  NB   RSRC   VSS  sg13_lv_nmos w=2.06u l=1u            $ 1/200 of the sink plus the extra load current, set at typical
 xrrsrc  RSRC   VSS  VSS         rppd w=0.5u l=31.1u                  $ 0.1 V like the fold sink, length set at typical
 xrcasc  VR     CG   RFOLD  VSS  sg13_lv_nmos w=2.4u l=1u             $ 1/200 of the cascode
@@ -144,26 +145,29 @@ xrcomp  VR     VSS  cap_cmim w=5u l=5u                               $ 38 fF, do
 xcf     IN     OUT    cap_cmim w=12.35u l=12.35u                     $ 230 fF, 4.35 mV/fC
 
 * continuous reset
-* The reset transistor is twice as long as its replica. In the kit's models its
-* weak-inversion current at -20 C hardly falls with length, while at 85 C it
-* follows W/L. Going from 4u to 8u raised tau_f at fast_hot by over a third and
-* moved slow_cold by 2 %, which puts both inside the limits under mismatch.
-xreset  OUT    IRST   IN   VSS  sg13_lv_nmos w=4u l=8u               $ 32 um2, W/L 0.5 for tau_f 6.5 us at fast_hot
-xrepl   IRST   IRST   VR   VSS  sg13_lv_nmos w=4u l=4u               $ 16 um2, about 1.4 mV of offset sigma against the reset transistor
+* The replica is a diode, so it is saturated only while its VGS stays above
+* 4 U_T. A 4u/4u replica ran at 0.6 U_T at ff, 85 C and 1.08 V, where the
+* saturated reset transistor then carried 1.39 times its current and tau_f
+* fell to 5.1 us. In the kit's models the weak-inversion current falls far
+* less than 1/L with length and rises in narrow devices, so W/L 1/150 is
+* needed for 4 U_T there. A longer replica, or more gate area on IRST, loses
+* IRST to the headroom of the bias mirror and to gate leakage at 85 C.
+xreset  OUT    IRST   IN   VSS  sg13_lv_nmos w=0.5u l=80u        $ 40 um2, tau_f 9.3 us at ff, 85 C, 1.08 V and 15.0 us at slow_hot
+xrepl   IRST   IRST   VR   VSS  sg13_lv_nmos w=0.4u l=60u        $ 24 um2, VGS 4.0 U_T at ff, 85 C, 1.08 V
 
 * replica boost
 * While SRST is high, 30 more replica units share IRST with a current taken
 * from the sink gate at the same density, so the node settles before SRST
 * opens rather than over tens of us on 0.5 nA. Without bias IRST is held at
 * VDD, since a weak-inversion diode on its own current is just as slow from
-* below. The units must be the replica's own 4u/4u. At -20 C a 1u/1u unit
+* below. The units must be the replica's own size. At -20 C a 1u/1u unit
 * carries a twelfth of the current of a 4u/4u one at equal gate voltage, so
 * such a bank left IRST high at release and the output baseline 0.9 mV off.
 xbref   BGATE   NF      NS     VSS  sg13_lv_nmos w=0.5u l=4u         $ source on the reference resistor, so it sees the reference's Vgs
 xbdiode BGATE   BGATE   VDD    VDD  sg13_lv_pmos w=2u l=1u
 xbsw    BSRC    SRSTB   VDD    VDD  sg13_lv_pmos w=0.15u l=2u        $ long, because its leakage at fast_hot passes into IRST
 xbsrc   IRST    BGATE   BSRC   VDD  sg13_lv_pmos w=0.5u l=14u        $ 16 nA, 31 units at the replica's 0.5 nA
-xbrepl  BDRAIN  IRST    VR     VSS  sg13_lv_nmos w=4u l=4u m=30      $ 30 replica units
+xbrepl  BDRAIN  IRST    VR     VSS  sg13_lv_nmos w=0.4u l=60u m=30   $ 30 replica units
 xbswn   BDRAIN  SRST    IRST   VSS  sg13_lv_nmos w=0.15u l=0.13u
 xbswp   BDRAIN  SRSTB   IRST   VDD  sg13_lv_pmos w=0.15u l=0.13u
 
@@ -187,6 +191,6 @@ xsrstp  SWITCH SRSTB  OUT  VDD  sg13_lv_pmos w=1u l=0.13u            $ carries 0
 .subckt csa IN OUT SRST ICSAN ICSAP IRST VDD VSS
 xbias   ICSAN PB ICSAP NF PF NS SRST SRSTB VDD VSS  csa_bias
 xamp    IN OUT CG NF PF VDD VSS                     csa_amp
-xrep    CG NF PF ICSAP VR VDD VSS                   csa_replica
+xrep    CG NF PF ICSAP VR VR VDD VSS                csa_replica
 xfb     IN OUT SRST SRSTB VR IRST NF NS VDD VSS     csa_feedback
 .ends csa
