@@ -152,7 +152,9 @@ xcf     IN     OUT    cap_cmim w=12.35u l=12.35u                     $ 230 fF, 4
 * less than 1/L with length and rises in narrow devices, so W/L 1/150 is
 * needed for 4 U_T there. A longer replica, or more gate area on IRST, loses
 * IRST to the headroom of the bias mirror and to gate leakage at 85 C.
-xreset  OUT    IRST   IN   VSS  sg13_lv_nmos w=0.5u l=80u        $ 40 um2, tau_f 9.3 us at ff, 85 C, 1.08 V and 15.0 us at slow_hot
+* Keep the reset transistor's gate small. Its tunnelling noise enters IN, and
+* 0.5u/80u raised the ENC at fast_hot from 238 to 253 e-.
+xreset  OUT    IRST   IN   VSS  sg13_lv_nmos w=0.4u l=40u        $ 16 um2, tau_f 7.1 us at ff, 85 C, 1.08 V and 13.4 us at slow_hot
 xrepl   IRST   IRST   VR   VSS  sg13_lv_nmos w=0.4u l=60u        $ 24 um2, VGS 4.0 U_T at ff, 85 C, 1.08 V
 
 * replica boost
