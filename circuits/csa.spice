@@ -6,6 +6,40 @@
 * (make tables), and the gm/ID figures in the comments are typical values.
 
 * ------------------------------------------------------------------------------
+* Long resistors
+* ------------------------------------------------------------------------------
+* The kit's r3_cmc model puts half of a resistor's body capacitance at each of
+* its ends, so a resistor whose own RC comes near a signal's time constant is
+* drawn as ten segments of 0.5 um width. Each segment adds its own heads, about
+* 0.2% of R in rhigh and 3% in a 48 kohm rppd.
+
+.subckt csa_rhigh_line A B VSS params: length=100u
+xr1  A   n1  VSS  rhigh w=0.5u l={length/10}
+xr2  n1  n2  VSS  rhigh w=0.5u l={length/10}
+xr3  n2  n3  VSS  rhigh w=0.5u l={length/10}
+xr4  n3  n4  VSS  rhigh w=0.5u l={length/10}
+xr5  n4  n5  VSS  rhigh w=0.5u l={length/10}
+xr6  n5  n6  VSS  rhigh w=0.5u l={length/10}
+xr7  n6  n7  VSS  rhigh w=0.5u l={length/10}
+xr8  n7  n8  VSS  rhigh w=0.5u l={length/10}
+xr9  n8  n9  VSS  rhigh w=0.5u l={length/10}
+xr10 n9  B   VSS  rhigh w=0.5u l={length/10}
+.ends csa_rhigh_line
+
+.subckt csa_rppd_line A B VSS params: length=100u
+xr1  A   n1  VSS  rppd w=0.5u l={length/10}
+xr2  n1  n2  VSS  rppd w=0.5u l={length/10}
+xr3  n2  n3  VSS  rppd w=0.5u l={length/10}
+xr4  n3  n4  VSS  rppd w=0.5u l={length/10}
+xr5  n4  n5  VSS  rppd w=0.5u l={length/10}
+xr6  n5  n6  VSS  rppd w=0.5u l={length/10}
+xr7  n6  n7  VSS  rppd w=0.5u l={length/10}
+xr8  n7  n8  VSS  rppd w=0.5u l={length/10}
+xr9  n8  n9  VSS  rppd w=0.5u l={length/10}
+xr10 n9  B   VSS  rppd w=0.5u l={length/10}
+.ends csa_rppd_line
+
+* ------------------------------------------------------------------------------
 * Bias mirrors
 * ------------------------------------------------------------------------------
 * ICSAN enters at NB and ICSAP leaves at PC. ICSAP is sunk through a resistor
@@ -49,12 +83,12 @@ xrpsink PSRC  VSS   VSS        rppd w=2u l=19.2u                     $ four unit
 * percent over the first 100 us after SRST opens.
 
 * sink gate filter
-xrnf    NB    NF    VSS        rhigh w=0.5u l=1013u                  $ 3 Mohm, 1 mV of gate leakage drop
+xrnf    NB    NF    VSS        csa_rhigh_line length=1013u            $ 3 Mohm, 1 mV of gate leakage drop
 xcnf    NF    VSS   cap_cmim w=80u l=80u                             $ 9.6 pF
 xsnf    NB    SRST  NF    VSS  sg13_lv_nmos w=2u l=0.13u             $ bypass
 
 * load gate filter
-xrpf    PB    PF    VSS        rhigh w=0.5u l=540u                   $ 1.6 Mohm into the 23 pF of load gates
+xrpf    PB    PF    VSS        csa_rhigh_line length=540u             $ 1.6 Mohm into the 23 pF of load gates
 xspf    PB    SRSTB PF    VDD  sg13_lv_pmos w=16u l=0.13u            $ bypass, wide for 0.6 V at slow_cold
 
 * bypass drive
@@ -181,7 +215,7 @@ xbinvn  BIASON  BIASOFF VSS    VSS  sg13_lv_nmos w=0.5u l=0.13u
 xbup    IRST    BIASON  BSRC   VDD  sg13_lv_pmos w=0.15u l=1u        $ in series with xbsw, so two devices are off while awake
 
 * wake-up switch
-xrsrst  IN     SWITCH VSS       rppd w=0.5u l=94u                    $ 48 kohm keeps the SRST-closed loop stable
+xrsrst  IN     SWITCH VSS       csa_rppd_line length=94u             $ 48 kohm keeps the SRST-closed loop stable
 xsrstn  SWITCH SRST   OUT  VSS  sg13_lv_nmos w=1u l=0.13u            $ carries the low end of the range
 xsrstp  SWITCH SRSTB  OUT  VDD  sg13_lv_pmos w=1u l=0.13u            $ carries 0.6 V to the rail; wider injects over 1 fC at release
 .ends csa_feedback
