@@ -144,6 +144,101 @@ pulse bench before and after the reset pair was resized.
      - With PD low during a supply ramp the sequencer can power up in READY
        with the CSA never reset, and its clock is gated off there.
      - medium
-     - PD must be held high until VDD and DVDD are valid. A power-on clear
-       and a whole-channel supply ramp are listed in signoff/pending.
-     - open (supply_ramp in signoff/pending)
+     - PD must be held high until VDD and DVDD are valid, and a ramp with
+       PD low is stated as unsupported in the README. The whole channel with
+       its sequencer is ramped with PD high (case 22).
+     - supply_ramp bench, rows supply_ramp_srst, supply_ramp_ready and
+       supply_ramp_function
+
+3. Review of the first cut
+==========================
+
+The first cut was run inside the specification's ranges but off its three
+sign-off corners, and its benches were read against the circuits. The
+limits gained a fourth corner, slow_hot (ss, 1.08 V, 85 C, wcs passives).
+Every figure below comes from the schematic, from ``signoff sim`` runs of the
+bench named in the last column at the corner named in the case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - The differentiator's amplifier leaves saturation when hot at low
+       supply. Its input pair ran at a VDS of 16 mV at tt, 85 C, 1.08 V, and
+       slow_hot gave 31.9 mV/fC and 1.74 us.
+     - high
+     - A two-stage amplifier with moderate-inversion loads and a Miller
+       capacitor. The pair keeps 0.13 V of VDS at slow_hot and the gain is
+       about 3000. slow_hot now gives 95.8 mV/fC and 1.13 us.
+     - pulse bench at the four corners, rows gain, peaking and
+       shaper_margin
+   * - 16
+     - The 2.6 Mohm feedback rppd was simulated lumped. As ten segments it
+       raised the gain by 21% at typical and to 133 mV/fC at ss, -20 C with
+       bcs passives.
+     - high
+     - Every long resistor of the shaper and the CSA is a ten-segment line.
+       Rf is 1.66 Mohm with Cfb 255 fF, Cd/Cfb is 14 and the chain is
+       recentred at 100.6 mV/fC and 0.98 us at typical.
+     - pulse bench, rows gain and linearity at every corner and crossing
+   * - 17
+     - The reset replica diode ran at VGS = VDS = 1.0 U_T at fast_hot, so the
+       saturated reset transistor carried 1.39 times its current and tau_f
+       fell to 4.46 us in mismatch samples at ff, 85 C, 1.08 V.
+     - high
+     - Replica 0.4u/60u and reset 0.4u/40u. The replica reaches 4.0 U_T at
+       ff, 85 C, 1.08 V, where tau_f is 6.38 to 8.33 us over ten samples.
+       Longer or narrower replicas raised VGS no further in these models and
+       lost current, so a follower-driven replica is the way to more margin.
+     - pulse bench, rows reset_decay_low_supply and
+       reset_decay_low_supply_mismatch
+   * - 18
+     - The loop bench loaded the CSA with the plan's 1.2 pF, not the
+       differentiator's 3.6 pF, and two loops (the input replica and the
+       reference core) had no probe. The reference loop had 52.6 degrees.
+     - high
+     - Every CSA copy in the loop bench drives the shaper's own
+       differentiator. The replica and the reference are probed, and the
+       reference's drive node has a 0.3 pF cap_cmim, which gives 79 to 88
+       degrees.
+     - loop bench, rows srst_margin, replica_margin and reference_margin
+   * - 19
+     - A deck runner of the project's own rebuilt signoff's deck assembly.
+     - medium
+     - It was removed. The design benches are signoff benches with no row,
+       and the table script and the known-answer test write their own decks
+       and call ngspice on them.
+     - ``make tables``, tests/test_pulse_deck.py
+   * - 20
+     - tau_f came from 1.5 us of a 5 to 20 us decay, so 1% of amplitude
+       error moved it by about 10%.
+     - medium
+     - tau_f is timed from 2 us until the CSA output has fallen by 1/e from
+       its baseline before the charge, over a 32 us record.
+     - pulse bench, known-answer tests at 5, 8, 10, 12 and 20 us and a
+       decay longer than the record
+   * - 21
+     - The wake-up rows had no mismatch run, and a second channel is no
+       reference under mismatch.
+     - high
+     - One instance runs awake and then woken in one deck. The case holds:
+       at fast_hot two of ten samples are 38 and 43 mV off at 40 us and
+       recover over hundreds of us, because the boost bank's 30 gates hang
+       on IRST. The fix is a boost current drawn from the IRST chain itself.
+     - wakeup bench, rows wake_baseline_mismatch and wake_gain_mismatch
+       (open, in signoff/pending)
+   * - 22
+     - The whole channel had never seen a supply ramp.
+     - medium
+     - VDD and DVDD ramp from 0 V over 10 us with PD high. Once DVDD has
+       passed half its final value, where the sequencer's bridge reads PD,
+       SRST stays above 0.999 of DVDD and READY low, and the channel gives
+       its pulse after PD falls.
+     - supply_ramp bench, rows supply_ramp_srst, supply_ramp_ready and
+       supply_ramp_function
