@@ -179,17 +179,17 @@ xrcomp  VR     VSS  cap_cmim w=5u l=5u                               $ 38 fF, do
 xcf     IN     OUT    cap_cmim w=12.35u l=12.35u                     $ 230 fF, 4.35 mV/fC
 
 * continuous reset
-* The replica is a diode, so it is saturated only while its VGS stays above
-* 4 U_T. A 4u/4u replica ran at 0.6 U_T at ff, 85 C and 1.08 V, where the
-* saturated reset transistor then carried 1.39 times its current and tau_f
-* fell to 5.1 us. In the kit's models the weak-inversion current falls far
-* less than 1/L with length and rises in narrow devices, so W/L 1/150 is
-* needed for 4 U_T there. A longer replica, or more gate area on IRST, loses
-* IRST to the headroom of the bias mirror and to gate leakage at 85 C.
-* Keep the reset transistor's gate small. Its tunnelling noise enters IN, and
-* 0.5u/80u raised the ENC at fast_hot from 238 to 253 e-.
-xreset  OUT    IRST   IN   VSS  sg13_lv_nmos w=0.4u l=40u        $ 16 um2, tau_f 7.1 us at ff, 85 C, 1.08 V and 13.4 us at slow_hot
-xrepl   IRST   IRST   VR   VSS  sg13_lv_nmos w=0.4u l=60u        $ 24 um2, VGS 4.0 U_T at ff, 85 C, 1.08 V
+* The replica is a diode, so the reset transistor copies its current only
+* while the replica's VGS keeps it saturated. A 4u/4u replica ran at 0.6 U_T
+* at ff, 85 C and 1.08 V, where the reset transistor carried 1.39 times its
+* current and tau_f fell to 5.1 us. W/L 1/150 (0.4u/60u) reached 4.0 U_T
+* there but, narrow and long, carried far too little at -20 C, where tau_f
+* rose to 29.7 us. W/L 1/4 at 2 um width gives 1.5 U_T at ff, 85 C and
+* 1.08 V and holds tau_f inside 5 to 20 us at every corner. The reset
+* transistor is longer than its replica, because the kit's weak-inversion
+* current falls less than 1/L.
+xreset  OUT    IRST   IN   VSS  sg13_lv_nmos w=2u l=14u          $ tau_f 7.3 us at ff, 85 C, 1.08 V and 16 us at slow_cold and slow_hot
+xrepl   IRST   IRST   VR   VSS  sg13_lv_nmos w=2u l=8u           $ W/L 1/4, the least the cold corners allow
 
 * replica boost
 * While SRST is high, 30 more replica units share IRST with a current taken
@@ -203,7 +203,7 @@ xbref   BGATE   NF      NS     VSS  sg13_lv_nmos w=0.5u l=4u         $ source on
 xbdiode BGATE   BGATE   VDD    VDD  sg13_lv_pmos w=2u l=1u
 xbsw    BSRC    SRSTB   VDD    VDD  sg13_lv_pmos w=0.15u l=2u        $ long, because its leakage at fast_hot passes into IRST
 xbsrc   IRST    BGATE   BSRC   VDD  sg13_lv_pmos w=0.5u l=14u        $ 16 nA, 31 units at the replica's 0.5 nA
-xbrepl  BDRAIN  IRST    VR     VSS  sg13_lv_nmos w=0.4u l=60u m=30   $ 30 replica units
+xbrepl  BDRAIN  IRST    VR     VSS  sg13_lv_nmos w=2u l=8u m=30   $ 30 replica units
 xbswn   BDRAIN  SRST    IRST   VSS  sg13_lv_nmos w=0.15u l=0.13u
 xbswp   BDRAIN  SRSTB   IRST   VDD  sg13_lv_pmos w=0.15u l=0.13u
 
