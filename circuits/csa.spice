@@ -107,11 +107,6 @@ xw_pg   PG    VSS   cparasitic c=5f
 xcore   IN OUT FOLD CG LOADC PG NB PB VDD VSS  csa_core
 xboost  FOLD CG NB VDD VSS                     csa_booster
 xlboost LOADC PG NB VDD VSS                    csa_load_booster
-
-* wire loads of the core, estimated until its layout is extracted
-xw_in   IN    VSS   cparasitic c=30f
-xw_out  OUT   VSS   cparasitic c=20f
-xw_fold FOLD  VSS   cparasitic c=30f
 .ends csa_amp
 
 * ------------------------------------------------------------------------------
