@@ -4,6 +4,7 @@
 
 PYTHON   ?= python3
 CONFIG   := signoff/decayshaper.toml
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= typical
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
@@ -12,13 +13,13 @@ KIT_CELLS := sg13g2_lgcp_1
 RTL       := rtl/wake_sequencer.sv
 TB        := tb/channel_stub.sv tb/wake_sequencer_tb.sv
 
-.PHONY: all setup rtl tables logic-bench channel pulse noise loop startup \
+.PHONY: all setup rtl tables layout logic-bench channel pulse noise loop startup \
         unit signoff test pending clean
 
 all: rtl tables
 
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy matplotlib
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy matplotlib gdstk==1.0.2
 
 # ------------------------------------------------------------------------------
 # Build
@@ -37,6 +38,9 @@ rtl: build/rtl/wake_sequencer.vvp
 
 tables:
 	$(PYTHON) scripts/gmid_tables.py
+
+layout: setup
+	$(PYTHON) layout/csa_core.py build/gds/csa_core.gds doc/plots/csa_core.png
 
 # ------------------------------------------------------------------------------
 # Benches
@@ -64,10 +68,13 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | sed '/^$$/d'
 
-signoff: rtl
+signoff: rtl layout
 	mkdir -p build
-	signoff run $(CONFIG) | tee build/signoff.log
-	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1
+	@status=0; for config in $(CONFIGS); do \
+	    log=build/signoff.$$(basename $$config .toml).log; \
+	    signoff run $$config | tee $$log; \
+	    tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
+	done; exit $$status
 
 test: unit signoff pending
 
