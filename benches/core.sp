@@ -64,24 +64,37 @@ save v(in) v(gate) v(out) i(vprobe)
 
 * voltage injection
 alter vprobe acmag=1
-ac dec 10 1 100k
+ac dec 20 1 10g
 set voltage = $curplot
 let gain = v(out)/v(gate)
 
 * current injection
 alter vprobe acmag=0
 alter iprobe acmag=1
-ac dec 10 1 100k
+ac dec 20 1 10g
 set current = $curplot
 
 * Tian loop gain, positive at DC for negative feedback
 let loop = -1/(1 - 1/(2*({$voltage}.i(vprobe)*{$current}.v(in) - {$voltage}.v(in)*{$current}.i(vprobe)) + {$voltage}.v(in) + {$current}.i(vprobe)))
 
 * figures at 10 Hz
-let open_loop_gain_db = db({$voltage}.gain[10])
-let loop_gain_db = db(loop[10])
+let open_loop_gain_db = db({$voltage}.gain[20])
+let loop_gain_db = db(loop[20])
 print open_loop_gain_db
 print loop_gain_db
+
+* phase margin at the last falling crossover, interpolated
+let magnitude = db(loop)
+let phase = 180 + cph(loop)*180/pi
+let index = vector(length(magnitude))
+let last = length(magnitude) - 1
+let k = vecmax((magnitude gt 0)*index)
+if k < last
+  if magnitude[0] > 0
+    let phase_margin_deg = phase[k] + (phase[k+1] - phase[k])*magnitude[k]/(magnitude[k] - magnitude[k+1])
+    print phase_margin_deg
+  end
+end
 .endc
 
 .end
