@@ -53,6 +53,51 @@ xcd     OUT     VIRT    cap_cmim w=28.3u l=28.3u
 vvirt   VIRT    VSS     0.55
 xw_out  OUT     VSS     cparasitic c=30f
 
+* ------------------------------------------------------------------------------
+* Booster loops
+* ------------------------------------------------------------------------------
+* Copy B has the probe in the fold booster loop and copy L in the load booster
+* loop, each with its own reference.
+
+xref_b    PD ICSAN_B ICSAP_B IRST_B ISH_B ISF_B VREF_B VDD VSS    bias
+xish_b    ISH_B ISH_B VSS VSS  sg13_lv_nmos w=20u l=2u
+xisf_b    ISF_B ISF_B VSS VSS  sg13_lv_nmos w=4u l=1u
+xbias_b   ICSAN_B PB_B ICSAP_B NF_B PF_B NS_B SRST SRSTB_B VDD VSS     csa_bias
+xcore_b   IN_B OUT_B FOLD_B CG_B LOADC_B PG_B NF_B PF_B VDD VSS        csa_core
+xboost_b  FOLD_B BOOST_B NF_B VDD VSS                                  csa_booster
+xlboost_b LOADC_B PG_B NF_B VDD VSS                                    csa_load_booster
+xrep_b    CG_B NF_B PF_B ICSAP_B VR_B VDD VSS                          csa_replica
+xfb_b     IN_B OUT_B SRST SRSTB_B VR_B IRST_B NF_B NS_B VDD VSS        csa_feedback
+vprobe_b  BOOST_B CG_B  dc 0 ac 0
+iprobe_b  0     BOOST_B dc 0 ac 0
+cdet_b    IN_B  VSS     {cdet}
+xcd_b     OUT_B VIRT_B  cap_cmim w=28.3u l=28.3u
+vvirt_b   VIRT_B VSS    0.55
+xw_b      OUT_B VSS     cparasitic c=30f
+
+xref_l    PD ICSAN_L ICSAP_L IRST_L ISH_L ISF_L VREF_L VDD VSS    bias
+xish_l    ISH_L ISH_L VSS VSS  sg13_lv_nmos w=20u l=2u
+xisf_l    ISF_L ISF_L VSS VSS  sg13_lv_nmos w=4u l=1u
+xbias_l   ICSAN_L PB_L ICSAP_L NF_L PF_L NS_L SRST SRSTB_L VDD VSS     csa_bias
+xcore_l   IN_L OUT_L FOLD_L CG_L LOADC_L PG_L NF_L PF_L VDD VSS        csa_core
+xboost_l  FOLD_L CG_L NF_L VDD VSS                                     csa_booster
+xlboost_l LOADC_L BOOST_L NF_L VDD VSS                                 csa_load_booster
+xrep_l    CG_L NF_L PF_L ICSAP_L VR_L VDD VSS                          csa_replica
+xfb_l     IN_L OUT_L SRST SRSTB_L VR_L IRST_L NF_L NS_L VDD VSS        csa_feedback
+vprobe_l  BOOST_L PG_L  dc 0 ac 0
+iprobe_l  0     BOOST_L dc 0 ac 0
+cdet_l    IN_L  VSS     {cdet}
+xcd_l     OUT_L VIRT_L  cap_cmim w=28.3u l=28.3u
+vvirt_l   VIRT_L VSS    0.55
+xw_l      OUT_L VSS     cparasitic c=30f
+
+xw_icsan_b ICSAN_B VSS cparasitic c=10f
+xw_icsap_b ICSAP_B VSS cparasitic c=10f
+xw_irst_b  IRST_B  VSS cparasitic c=10f
+xw_icsan_l ICSAN_L VSS cparasitic c=10f
+xw_icsap_l ICSAP_L VSS cparasitic c=10f
+xw_irst_l  IRST_L  VSS cparasitic c=10f
+
 .control
 set num_threads=1
 option method=gear reltol=1e-3
@@ -60,22 +105,30 @@ option method=gear reltol=1e-3
 * Where the operating point falls back to a transient, the 30 us mirror
 * filters must settle, so the fallback runs for 1 ms.
 optran 1 1 1 0.1u 1m 10u
-save v(in) v(gate) v(out) i(vprobe)
+save v(in) v(gate) v(out) i(vprobe) v(boost_b) i(vprobe_b) v(boost_l) i(vprobe_l)
 
 * voltage injection
 alter vprobe acmag=1
+alter vprobe_b acmag=1
+alter vprobe_l acmag=1
 ac dec 20 1 10g
 set voltage = $curplot
 let gain = v(out)/v(gate)
 
 * current injection
 alter vprobe acmag=0
+alter vprobe_b acmag=0
+alter vprobe_l acmag=0
 alter iprobe acmag=1
+alter iprobe_b acmag=1
+alter iprobe_l acmag=1
 ac dec 20 1 10g
 set current = $curplot
 
 * Tian loop gain, positive at DC for negative feedback
 let loop = -1/(1 - 1/(2*({$voltage}.i(vprobe)*{$current}.v(in) - {$voltage}.v(in)*{$current}.i(vprobe)) + {$voltage}.v(in) + {$current}.i(vprobe)))
+let loop_b = -1/(1 - 1/(2*({$voltage}.i(vprobe_b)*{$current}.v(boost_b) - {$voltage}.v(boost_b)*{$current}.i(vprobe_b)) + {$voltage}.v(boost_b) + {$current}.i(vprobe_b)))
+let loop_l = -1/(1 - 1/(2*({$voltage}.i(vprobe_l)*{$current}.v(boost_l) - {$voltage}.v(boost_l)*{$current}.i(vprobe_l)) + {$voltage}.v(boost_l) + {$current}.i(vprobe_l)))
 
 * figures at 10 Hz
 let open_loop_gain_db = db({$voltage}.gain[20])
@@ -93,6 +146,24 @@ if k < last
   if magnitude[0] > 0
     let phase_margin_deg = phase[k] + (phase[k+1] - phase[k])*magnitude[k]/(magnitude[k] - magnitude[k+1])
     print phase_margin_deg
+  end
+end
+let magnitude = db(loop_b)
+let phase = 180 + cph(loop_b)*180/pi
+let k = vecmax((magnitude gt 0)*index)
+if k < last
+  if magnitude[0] > 0
+    let fold_booster_margin_deg = phase[k] + (phase[k+1] - phase[k])*magnitude[k]/(magnitude[k] - magnitude[k+1])
+    print fold_booster_margin_deg
+  end
+end
+let magnitude = db(loop_l)
+let phase = 180 + cph(loop_l)*180/pi
+let k = vecmax((magnitude gt 0)*index)
+if k < last
+  if magnitude[0] > 0
+    let load_booster_margin_deg = phase[k] + (phase[k+1] - phase[k])*magnitude[k]/(magnitude[k] - magnitude[k+1])
+    print load_booster_margin_deg
   end
 end
 .endc
