@@ -141,6 +141,13 @@ xw_pg   PG    VSS   cparasitic c=5f
 xcore   IN OUT FOLD CG LOADC PG NB PB VDD VSS  csa_core
 xboost  FOLD CG NB VDD VSS                     csa_booster
 xlboost LOADC PG NB VDD VSS                    csa_load_booster
+
+* wire loads of the core, estimated
+* The channel still simulates the schematic core, because its operating
+* point with the extracted core in the deck is no rest state at typical.
+xw_in   IN    VSS   cparasitic c=30f
+xw_out  OUT   VSS   cparasitic c=20f
+xw_fold FOLD  VSS   cparasitic c=30f
 .ends csa_amp
 
 * ------------------------------------------------------------------------------
