@@ -14,7 +14,7 @@ RTL       := rtl/wake_sequencer.sv
 TB        := tb/channel_stub.sv tb/wake_sequencer_tb.sv
 
 .PHONY: all setup rtl tables layout logic-bench channel pulse noise loop startup \
-        unit signoff test pending clean
+        crossings unit signoff test pending clean
 
 all: rtl tables
 
@@ -56,6 +56,17 @@ channel: setup rtl
 
 pulse noise loop startup: rtl
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# ------------------------------------------------------------------------------
+# Crossings, outside CI
+# ------------------------------------------------------------------------------
+
+CROSSINGS := crossings/decayshaper_crossings.toml
+BLOCK_CROSSINGS := slow_cold_typical_passives,fast_hot_low_supply,typical_hot_low_supply,fast_hot_wcs_passives,slow_cold_bcs_passives
+
+crossings: rtl
+	signoff sim $(CROSSINGS) pulse startup follower_design loop --corner $(BLOCK_CROSSINGS) --samples 0 --out build/crossings/blocks
+	signoff sim $(CROSSINGS) channel --corner fast_hot_wcs_passives,fast_hot_wcs_passives_low_supply --samples 0 --out build/crossings/channel
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
