@@ -39,7 +39,7 @@ xw_irst  IRST   VSS     cparasitic c=10f
 
 xbias   ICSAN PB ICSAP NF PF NS SRST SRSTB VDD VSS  csa_bias
 xamp    GATE OUT CG NF PF VDD VSS                   csa_amp
-xrep    CG NF PF ICSAP VR VDD VSS                   csa_replica
+xrep    CG NF PF ICSAP VR VR VDD VSS                csa_replica
 xfb     IN OUT SRST SRSTB VR IRST NF NS VDD VSS     csa_feedback
 
 * ------------------------------------------------------------------------------
@@ -66,7 +66,7 @@ xbias_b   ICSAN_B PB_B ICSAP_B NF_B PF_B NS_B SRST SRSTB_B VDD VSS     csa_bias
 xcore_b   IN_B OUT_B FOLD_B CG_B LOADC_B PG_B NF_B PF_B VDD VSS        csa_core
 xboost_b  FOLD_B BOOST_B NF_B VDD VSS                                  csa_booster
 xlboost_b LOADC_B PG_B NF_B VDD VSS                                    csa_load_booster
-xrep_b    CG_B NF_B PF_B ICSAP_B VR_B VDD VSS                          csa_replica
+xrep_b    CG_B NF_B PF_B ICSAP_B VR_B VR_B VDD VSS                     csa_replica
 xfb_b     IN_B OUT_B SRST SRSTB_B VR_B IRST_B NF_B NS_B VDD VSS        csa_feedback
 vprobe_b  BOOST_B CG_B  dc 0 ac 0
 iprobe_b  0     BOOST_B dc 0 ac 0
@@ -82,7 +82,7 @@ xbias_l   ICSAN_L PB_L ICSAP_L NF_L PF_L NS_L SRST SRSTB_L VDD VSS     csa_bias
 xcore_l   IN_L OUT_L FOLD_L CG_L LOADC_L PG_L NF_L PF_L VDD VSS        csa_core
 xboost_l  FOLD_L CG_L NF_L VDD VSS                                     csa_booster
 xlboost_l LOADC_L BOOST_L NF_L VDD VSS                                 csa_load_booster
-xrep_l    CG_L NF_L PF_L ICSAP_L VR_L VDD VSS                          csa_replica
+xrep_l    CG_L NF_L PF_L ICSAP_L VR_L VR_L VDD VSS                     csa_replica
 xfb_l     IN_L OUT_L SRST SRSTB_L VR_L IRST_L NF_L NS_L VDD VSS        csa_feedback
 vprobe_l  BOOST_L PG_L  dc 0 ac 0
 iprobe_l  0     BOOST_L dc 0 ac 0
@@ -97,6 +97,11 @@ xw_irst_b  IRST_B  VSS cparasitic c=10f
 xw_icsan_l ICSAN_L VSS cparasitic c=10f
 xw_icsap_l ICSAP_L VSS cparasitic c=10f
 xw_irst_l  IRST_L  VSS cparasitic c=10f
+
+* The resistor lines of the bias filters float while the matrix is first
+* solved, so every node gets 1e15 ohm to ground to keep it regular. That is
+* 1 fA at 1 V.
+.option rshunt=1e15
 
 .control
 set num_threads=1
