@@ -44,7 +44,8 @@ xr10    n9    B     VSS  rhigh w=0.5u l={length/10}
 
 * The sg13_lv NMOS in weak inversion gains about 6% of current per 0.1 V of
 * VDS, so every tail copy is cascoded back to the diode's own VDS. ISH sits one
-* cascode VGS above the unit diode, about 0.35 V.
+* cascode VGS above the unit diode, down to 0.14 V at ff, 85 C and 1.08 V,
+* where every copy still sits at the diode's own VDS.
 .subckt shaper_bias ISH NBIAS VSS
 xstack  ISH   ISH   NBIAS VSS sg13_lv_nmos w=20u l=0.5u      ; cascode bias, same density as the tail cascodes
 xunit   NBIAS NBIAS VSS  VSS  sg13_lv_nmos w=20u l=2u        ; unit device of the reference, 1 uA

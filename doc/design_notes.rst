@@ -64,6 +64,46 @@ as they stand are those of the README.
    and IN never returned to its operating point. The switch must be a
    transmission gate.
 
+1.10 Unsaturated reset replica
+   The 4u/4u replica diode ran at 0.6 U_T at ff, 85 C and 1.08 V, so the
+   saturated reset transistor carried 1.39 times its current and tau_f fell
+   to 5.1 us (pulse, fast_hot at 1.08 V). A W/L 1/150 replica (0.4u/60u)
+   reached 4.0 U_T there and gave 6.4 to 8.3 us over ten samples.
+
+1.11 Long narrow reset pair starved at -20 C
+   With the 0.4u/60u replica and a 0.4u/40u reset transistor, tau_f rose to
+   29.7 us at slow_cold, and equal 0.3u/60u, 1u/15u and 1u/8u pairs decayed
+   slower than the 30 us record there, while a 2u/8u replica gave 16 us
+   (pulse, slow_cold). Narrow long devices carry far too little in weak
+   inversion at -20 C in the kit's models. The replica is 2u/8u and the reset
+   transistor 2u/14u, which holds tau_f between 7.3 and 16.2 us over the
+   corners, at a replica VGS of only 1.5 U_T at ff, 85 C and 1.08 V.
+
+1.12 Reset gate noise
+   A 0.5u/80u reset transistor raised the ENC at fast_hot from 238 to
+   253 e-, and 1u/160u to 360 e- (noise, fast_hot), from the tunnelling
+   noise of its gate. The 2u/14u reset transistor gives 239 e-.
+
+1.13 Reference loop margin
+   The reference's core loop through xshift had 52.6 degrees at typical,
+   with its second pole at vn on the gates of xm1 and xm2 (loop, typical). A
+   0.3 pF cap_cmim on drive makes that node dominant and gives 79 to 86
+   degrees.
+
+1.14 Boost bank off the reset bias
+   The replica boost bank takes its current from the sink gate, which does
+   not track IRST over the corners, and its 30 gates stay on IRST after SRST
+   opens. IRST then relaxes over hundreds of us, and at fast_hot four of ten
+   mismatch samples were about 40 mV off 40 us after PD fell (wakeup,
+   fast_hot, ten samples). This is not fixed.
+
+1.15 Floating resistor lines in power-down
+   Once the gate-filter resistors were ten-segment lines, their inner nodes
+   floated in power-down and the channel bench's operating point failed at
+   ss and 1.08 V, or stopped at 201 ns with a too small timestep (channel,
+   slow_cold and slow_hot). The channel and core benches give every node
+   1e15 ohm to ground.
+
 2. Shaper
 =========
 
@@ -249,3 +289,30 @@ as they stand are those of the README.
    with gear integration, at which an operating-point run of ten samples at
    each of the three corners converged every time.
 
+4.6 Pulse bench voided by the reset decay
+   A reset decay longer than the 32 us record left the decay measure empty,
+   and signoff voided every figure of the run with it, gain and peaking
+   included (pulse, slow_cold). The bench lists that measure as one that may
+   fail, so only tau_f goes missing.
+
+4.7 Loop bench voided by the shaper copies
+   At fast_hot the loop bench's shaper copies start from a wrong operating
+   point and print no margin, which voided the CSA's figures of the same
+   run (loop, fast_hot). The shaper's measures may fail in that bench, so
+   the CSA's rows still count there while shaper_margin stays open.
+
+5. Layout
+=========
+
+5.1 Wire loads underestimated
+   The extracted core carries 453 fF on FOLD, 369 fF on OUT and 140 fF on
+   IN, against estimates of 30, 20 and 30 fF (signoff extract). The margins
+   on the extracted core do not fall, because the extracted devices carry
+   less overlap capacitance than the schematic's.
+
+5.2 Extracted core in the channel
+   With the extracted core in the pulse bench, the operating point at
+   typical is no rest state. The CSA output creeps by 0.6 mV in the first
+   microsecond, every peak reads about 14 mV high and the decay is never
+   seen (pulse, typical, extracted). Tighter abstol and vntol did not change
+   it. The channel benches keep the schematic core until this is found.

@@ -242,3 +242,62 @@ bench named in the last column at the corner named in the case.
        its pulse after PD falls.
      - supply_ramp bench, rows supply_ramp_srst, supply_ramp_ready and
        supply_ramp_function
+
+4. Review of the two-stage differentiator amplifier
+===================================================
+
+The repaired shaper (two-stage differentiator amplifier, resistor lines,
+tapped filter bypass) was worked through on concrete cases by runs that
+took no part in its design. Every figure comes from the schematic, from
+``signoff sim`` runs of the channel's benches and of scratch decks built
+from them at the corner named. The amplifier itself held: it is stable with
+its real loads, recovers from 10 fC and 100 fC without latching, and its
+offset is within 1.6 mV. The faults found around it are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - The channel bench stopped at slow_cold at 201 ns (timestep too
+       small), and its operating point failed at ss, 1.08 V, 85 C, once the
+       CSA's filter resistors were lines that float in power-down.
+     - high
+     - The channel bench gives every node 1e15 ohm to ground (1 fA at 1 V).
+       It now runs at every corner.
+     - channel bench, rows function and power at every corner
+   * - 24
+     - The wake-up baseline was 2.09 mV at slow_cold, because tau_f had
+       risen to 29.7 us there and the shaper's VREF filter settles with
+       about 53 us, so 2.47 mV of the shaper's own error is left at 40 us.
+     - high
+     - The reset pair was resized, which gives tau_f 16.0 us and a baseline
+       error of 1.57 mV at slow_cold. The filter's settling is open.
+     - channel bench, row wakeup_baseline; quiet_settling in
+       signoff/pending
+   * - 25
+     - The reference buffer's offset reaches OUT times 5 through the
+       integrators, so the output baseline is 0.414 to 0.456 V at fast_hot
+       and down to 0.240 V at slow_cold over ten samples.
+     - medium
+     - Open. Driving the differentiator from the buffered reference would
+       pass the offset once.
+     - follower_baseline in signoff/pending
+   * - 26
+     - The amplifier's input pair sits at VDSAT at slow_hot, with 0.5 mV of
+       margin and four of ten samples below it.
+     - low
+     - Open. No row misses. Wider loads or a 30 mV lower VREF would give
+       margin.
+     - shaper_headroom in signoff/pending
+   * - 27
+     - The cascode bias ISH is 0.144 V at ff, 85 C, 1.08 V, not the 0.35 V
+       its comment gave, so every tail runs at a VDS of 86 to 90 mV.
+     - low
+     - None needed, because every copy sits at the diode's own VDS.
+     - shaper_design

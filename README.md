@@ -23,67 +23,103 @@ CLK, PD --> [wake_sequencer] --+ SRST                         READY -->
 
 ## Results
 
-The table gives every row of signoff/decayshaper.toml at the three sign-off
-corners. Every figure comes from the schematic, because no block is drawn
-yet, and every one was made by one `signoff run signoff/decayshaper.toml` on
-the circuits of this commit, run by `.ci/run` in a clean clone. Its spec
-checks took 694 s, and the whole of `.ci/run` about 13.5 minutes on this
-8-core machine. A range is the spread over the detector capacitances of 2, 5
-and 8 pF or over the 10 mismatch samples.
+The table gives every row of signoff/decayshaper.toml at the four sign-off
+corners. Every channel figure comes from the schematic, and every one was
+made by one `signoff run signoff/decayshaper.toml -j 6` of the circuits of
+this commit on this 8-core machine, whose spec checks took 1608 s beside
+other runs. The loop rows at fast_hot come from a `signoff sim ... loop
+--corner fast_hot` run made after the loop bench learnt which of its
+measures may fail. A range is the spread over the detector capacitances of
+2, 5 and 8 pF or over the 10 mismatch samples.
 
-| Row | Limit | typical | slow_cold | fast_hot | Status |
-|---|---|---|---|---|---|
-| function_typical | 60 to 140 mV | 102.8 | | | met |
-| function | 60 to 140 mV | 102.8 | 98.5 | 104.7 | met |
-| enc | at most 250 e- | 196.2 | 175.3 | 238.1 | met on the schematic, the core is not extracted yet |
-| peaking | 0.8 to 1.2 us | 1.001 | 1.087 | 0.902 | met |
-| gain | 60 to 140 mV/fC | 103.0 | 98.7 | 105.1 | met |
-| linearity | at most 2 % | 0.53 | 0.56 | 0.49 | met |
-| wakeup_baseline | at most 2 mV | 0.33 | 0.06 | 0.47 | met |
-| wakeup_gain | at most 2 % | 0.14 | 0.10 | 0.39 | met |
-| phase_margin (2 to 8 pF) | at least 55 deg | 72.3 to 86.9 | 71.2 to 86.3 | 75.4 to 94.6 | met |
-| power | at most 3 mW | 1.76 | | | met |
-| booster_margin | at least 55 deg | 69.5 | 67.2 | 71.3 | met |
-| shaper_margin | at least 55 deg | 70.2 | 70.6 | 70.3 | met |
-| startup | at most 10 us | 1.13 | 1.18 | 1.09 | met |
-| gain_mismatch (10 samples) | 60 to 140 mV/fC | 99.2 to 104.8 | | | met |
-| peaking_mismatch (10 samples) | 0.8 to 1.2 us | 0.982 to 1.011 | | | met |
-| linearity_mismatch (10 samples) | at most 2 % | 0.32 to 0.63 | | | met |
-| logic_bench | 0 failures | 0 | | | met |
-| logic_reset | 0 unknown outputs | 0 | | | met |
-| model_agreement | at most 5 % | | | | not built |
-| logic_setup_slack, logic_hold_slack, logic_routing | no negative slack, no violation | | | | not built |
-| enc_stretch (stretch) | at most 150 e- | 196.2 | 175.3 | 238.1 | missed, gates nothing |
-| pd_current at 85 C (stretch) | at most 1 uA | 3.99 | 1.30 | 12.8 | missed, gates nothing |
-| reset_decay (own row) | 5 to 20 us | 13.0 | 15.7 | 6.53 | met |
-| reset_decay_mismatch (own row) | 5 to 20 us | 10.4 to 13.6 | | | met |
-| reset_decay_mismatch_corners (own row) | 5 to 20 us | | 11.3 to 16.5 | 5.67 to 7.06 | met |
-| peaking_mismatch_corners (own row) | 0.8 to 1.2 us | | 1.06 to 1.10 | 0.888 to 0.910 | met |
+| Row | Limit | typical | slow_cold | fast_hot | slow_hot | Status |
+|---|---|---|---|---|---|---|
+| function_typical | 60 to 140 mV | 101.0 | | | | met |
+| function | 60 to 140 mV | 101.0 | 99.0 | 101.4 | 95.0 | met |
+| enc | at most 250 e- | 201.4 | 177.3 | 239.3 | 198.8 | met on the schematic, see below for the extracted core |
+| peaking | 0.8 to 1.2 us | 0.981 | 1.069 | 0.883 | 1.133 | met |
+| gain | 60 to 140 mV/fC | 100.9 | 99.0 | 101.6 | 96.5 | met |
+| linearity | at most 2 % | 0.97 | 0.97 | 0.90 | 0.76 | met |
+| wakeup_baseline | at most 2 mV | 0.06 | 1.57 | 0.29 | 17.7 | missed at slow_hot, where the bench's awake reference latches (pending) |
+| wakeup_gain | at most 2 % | 0.09 | 0.15 | 0.33 | 8192 | as wakeup_baseline (pending) |
+| phase_margin (2 to 8 pF) | at least 55 deg | 72.3 to 85.6 | 70.7 to 84.6 | 91.7 to 97.6 | 70.6 to 84.4 | met |
+| power | at most 3 mW | 1.77 | | | | met |
+| booster_margin | at least 55 deg | 63.3 to 73.5 | 61.3 to 70.8 | 93.7 to 94.2 | 62.6 to 73.4 | met |
+| shaper_margin | at least 55 deg | 73.0 | 74.2 | no value | 74.2 | missed at fast_hot, where the loop bench's shaper copies start wrong (pending) |
+| startup | at most 10 us | 1.31 | 1.37 | 1.27 | 1.41 | met |
+| gain_mismatch (10 samples) | 60 to 140 mV/fC | 96.6 to 101.9 | | | | met |
+| peaking_mismatch (10 samples) | 0.8 to 1.2 us | 0.979 to 0.997 | | | | met |
+| linearity_mismatch (10 samples) | at most 2 % | 0.92 to 1.20 | | | | met |
+| logic_bench | 0 failures | 0 | | | | met |
+| logic_reset | 0 unknown outputs | 0 | | | | met |
+| model_agreement | at most 5 % | | | | | not built |
+| logic_setup_slack, logic_hold_slack, logic_routing | no negative slack, no violation | | | | | not built |
+| enc_stretch (stretch) | at most 150 e- | 201.4 | 177.3 | 239.3 | 198.8 | missed, gates nothing |
+| pd_current at 85 C (stretch) | at most 1 uA | 3.90 | 1.16 | 11.3 | 1.16 | missed, gates nothing |
+| reset_decay (own row) | 5 to 20 us | 12.0 | 16.0 | 8.0 | 16.2 | met |
+| reset_decay_mismatch (own row) | 5 to 20 us | 10.8 to 12.8 | | | | met |
+| reset_decay_mismatch_corners (own row) | 5 to 20 us | | 13.7 to 28.6, one above 30 | 7.35 to 16.1 | | missed at slow_cold (pending) |
+| reset_decay_low_supply (own row, 1.08 V) | 5 to 20 us | | | 7.35 | | met |
+| reset_decay_low_supply_mismatch (own row, 1.08 V) | 5 to 20 us | | | 6.70 to 8.22 | | met |
+| peaking_mismatch_corners (own row) | 0.8 to 1.2 us | | 1.06 to 1.09 | 0.883 to 0.90 | | met |
+| srst_margin (own row, 2 to 8 pF) | at least 55 deg | 60.0 to 62.1 | 66.7 to 75.4 | 61.0 to 66.4 | 61.5 to 65.8 | met |
+| replica_margin (own row) | at least 55 deg | 73.5 | 74.4 | 81.8 | 74.5 | met |
+| reference_margin (own row) | at least 55 deg | 82.6 | 79.1 | 80.8 | 85.7 | met |
+| wake_baseline_mismatch (own row, 10 samples) | at most 2 mV | | | 0.01 to 414, 6 outside | 0.003 to 0.32 | missed at fast_hot (pending) |
+| wake_gain_mismatch (own row, 10 samples) | at most 2 % | | | 0.18 to 100, 6 outside | 0.04 to 0.86 | missed at fast_hot (pending) |
+| supply_ramp_srst (own row) | at least 0.9 of DVDD | 0.99997 | 0.99988 | 0.99998 | 0.99994 | met |
+| supply_ramp_ready (own row) | at least 0.9 of DVDD | 1.0000 | 0.99999 | 0.99999 | 0.99999 | met |
+| supply_ramp_function (own row) | 60 to 140 mV | 101.4 | 98.6 | 102.2 | 94.2 | met |
 
-The channel bench also reports figures that no row holds. SRST opens 1.925 us
-after PD falls at every corner, and the input device's current is then 0.5%
-(typical) to 0.9% (fast_hot) below its settled value. The awake output
-baseline is 0.329 V at typical, 0.262 V at slow_cold and 0.416 V at fast_hot.
-The ENC is mostly the CSA's (180, 160 and 221 e- at typical, slow_cold and
-fast_hot), then the shaper's (69, 67 and 72 e-) and the reference's (36, 26
-and 52 e-). The plot below, generated by scripts/plot_channel.py from the channel bench
-at typical of the same run (schematic), shows the channel waking up from
-power-down, SRST opening, and the 1 fC pulse at 41 us lying on the awake
-reference.
+The CSA core is drawn by layout/csa_core.py (200 by 105 um) and signed off
+on its own by signoff/csa_core.toml. It has no DRC error in the kit's
+KLayout deck, Magic and netgen match it to circuits/csa_core.spice, and its
+C-only extraction carries 2530 fF of wiring. The planted layout fault (a
+fold sink row without its gate strap) is caught by LVS. The channel benches
+still simulate the schematic core, because with the extracted core in the
+deck the pulse bench's operating point at typical is no rest state. In a run
+of the noise bench with the extracted core, made on the circuits before the
+reset pair and the CSA's resistor lines were changed, ENC read 175.0, 175.3,
+232.8 and 199.5 e- at typical, slow_cold, fast_hot and slow_hot, beside
+200.9, 178.0, 244.1 and 201.9 e- on the schematic of that time. The core's
+own row, an open-loop gain of at least 80 dB, read 81.7, 83.2, 79.9 and
+80.1 dB in the same run on the extracted core and within 0.01 dB of that on
+the schematic, so fast_hot misses by 0.13 dB.
+
+The channel bench also reports figures that no row holds. SRST opens
+1.925 us after PD falls at every corner, and the input device's current is
+then 0.3% (slow_cold) to 0.8% (fast_hot) off its settled value. The awake
+output baseline is 0.333 V at typical, 0.258 V at slow_cold, 0.430 V at
+fast_hot and 0.310 V at slow_hot. The plot below, generated by
+scripts/plot_channel.py from the channel bench at typical of an earlier
+run (schematic), shows the channel waking up from power-down, SRST opening,
+and the 1 fC pulse at 41 us lying on the awake reference.
 
 ![Channel wake-up and pulse, typical, schematic](doc/plots/channel.png)
 
-The stretch ENC of 150 e- is out of reach of this input device, whose own
-share alone is 151 e- at typical and 182 e- at fast_hot in the noise bench.
-The power-down current at 85 C is leakage, and the CSA's design bench put
-6.5 uA of it in the CSA at fast_hot before its reset pair was enlarged. Both
-stretch rows are printed and gate nothing. Every open item is listed in signoff/pending.
+The layout of the CSA core, drawn by `make layout` from layout/csa_core.py,
+is shown below.
+
+![CSA core layout](doc/plots/csa_core.png)
+
+The stretch ENC of 150 e- is out of reach of this input device. The
+power-down current at 85 C is leakage. Both stretch rows are printed and
+gate nothing. Every open item is listed in signoff/pending, and the runs at
+the crossings of the specified ranges are recorded in doc/crossings.rst.
+
+## Operating conditions
+
+The channel is specified at 1.08 to 1.32 V on VDD and DVDD (at the same
+voltage) from -20 to 85 C. PD must be held high while VDD and DVDD ramp up,
+because the sequencer's flops are cleared by PD alone. A supply ramp with PD
+low is not supported. The supply_ramp bench ramps both supplies over 10 us
+with PD high and checks SRST and READY from the time DVDD passes half its
+final value, because the sequencer runs as RTL behind logic bridges and its
+state below that level is not simulated.
 
 ## Ports
 
-The channel top `decayshaper` has the ports below. PD must be held high until
-VDD and DVDD are both valid, because the sequencer's flops are cleared by PD
-alone and can otherwise power up in any state.
+The channel top `decayshaper` has the ports below.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -101,8 +137,9 @@ VSS. SRST high holds the CSA and the differentiator in reset.
 ## Set-up and use
 
 The project needs the tools of the `chip` machine image: ngspice 45 with
-OSDI and d_cosim, Icarus Verilog, Python 3 with NumPy, the IHP SG13G2 kit under
-`$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line
+OSDI and d_cosim, Icarus Verilog, Magic, netgen and KLayout, Python 3 with
+NumPy and gdstk (from PyPI, installed by `make setup`), the IHP SG13G2 kit
+under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line
 that `signoff` prints is its verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is on the pending list,
 signoff/pending, which CI prints.
@@ -114,21 +151,26 @@ make channel        # the whole channel at typical, with its plot in doc/plots/
 bash .ci/run        # installs what is missing and runs make test
 ```
 
-`make test` runs the unit tests of the measurement scripts, then
-`signoff run signoff/decayshaper.toml` whole, then prints the pending list.
-A single bench runs at one corner with `make pulse CORNER=slow_cold` (also
-noise, loop, startup and channel). `make tables` writes the gm/ID and buffer
-delay tables to build/tables.
+`make test` runs the unit tests of the measurement scripts, draws the CSA
+core (`make layout`), then runs `signoff run` whole on each configuration in
+signoff/ and prints the pending list. A single bench runs at one corner with
+`make pulse CORNER=slow_cold` (also noise, loop, startup and channel), and a
+design bench with `signoff sim signoff/decayshaper.toml csa_design --corner
+typical`. `make tables` writes the gm/ID and buffer delay tables to
+build/tables. `make crossings` runs the blocks' benches at the crossing
+corners of crossings/decayshaper_crossings.toml, outside CI.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one SPICE subcircuit per block, decayshaper_analog and the channel top |
+| circuits/ | one SPICE subcircuit per block, the CSA core, decayshaper_analog and the channel top |
+| layout/ | the gdstk script that draws the CSA core |
+| crossings/ | the crossing corners, run by make crossings and not by CI |
 | rtl/ | the wake-up sequencer |
 | tb/ | the sequencer's self-checking testbench and its channel stand-in |
 | benches/ | ngspice decks that signoff runs |
-| scripts/ | table generation, hand runs, post-processing of the benches |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | unit tests of the measurement scripts, and their cases |
+| scripts/ | table generation and post-processing of the benches |
+| signoff/ | the sign-off configurations of the channel and the CSA core, the locked limits and the pending list |
+| tests/ | unit tests of the measurement scripts, their cases and the planted faults |
 | doc/ | datasheet, design review and design notes |
