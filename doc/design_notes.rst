@@ -297,9 +297,12 @@ as they stand are those of the README.
 
 4.7 Loop bench voided by the shaper copies
    At fast_hot the loop bench's shaper copies start from a wrong operating
-   point and print no margin, which voided the CSA's figures of the same
-   run (loop, fast_hot). The shaper's measures may fail in that bench, so
-   the CSA's rows still count there while shaper_margin stays open.
+   point and find no margin, and the expression that takes the least of
+   their margins then stops with an error, which voids the CSA's figures of
+   the same run (loop, fast_hot). Listing the shaper's measures as ones that
+   may fail did not help, because the error comes from that expression. It
+   is not fixed. The least must be taken only over the margins that were
+   found.
 
 5. Layout
 =========

@@ -27,9 +27,9 @@ The table gives every row of signoff/decayshaper.toml at the four sign-off
 corners. Every channel figure comes from the schematic, and every one was
 made by one `signoff run signoff/decayshaper.toml -j 6` of the circuits of
 this commit on this 8-core machine, whose spec checks took 1608 s beside
-other runs. The loop rows at fast_hot come from a `signoff sim ... loop
---corner fast_hot` run made after the loop bench learnt which of its
-measures may fail. A range is the spread over the detector capacitances of
+other runs. At fast_hot the loop bench's runs are void, because its shaper
+copies find no margin there, so its rows are not measured at that corner.
+The figures given for them are what the void runs printed. A range is the spread over the detector capacitances of
 2, 5 and 8 pF or over the 10 mismatch samples.
 
 | Row | Limit | typical | slow_cold | fast_hot | slow_hot | Status |
@@ -42,10 +42,10 @@ measures may fail. A range is the spread over the detector capacitances of
 | linearity | at most 2 % | 0.97 | 0.97 | 0.90 | 0.76 | met |
 | wakeup_baseline | at most 2 mV | 0.06 | 1.57 | 0.29 | 17.7 | missed at slow_hot, where the bench's awake reference latches (pending) |
 | wakeup_gain | at most 2 % | 0.09 | 0.15 | 0.33 | 8192 | as wakeup_baseline (pending) |
-| phase_margin (2 to 8 pF) | at least 55 deg | 72.3 to 85.6 | 70.7 to 84.6 | 91.7 to 97.6 | 70.6 to 84.4 | met |
+| phase_margin (2 to 8 pF) | at least 55 deg | 72.3 to 85.6 | 70.7 to 84.6 | 91.7 to 97.6 | 70.6 to 84.4 | not measured at fast_hot (pending) |
 | power | at most 3 mW | 1.77 | | | | met |
-| booster_margin | at least 55 deg | 63.3 to 73.5 | 61.3 to 70.8 | 93.7 to 94.2 | 62.6 to 73.4 | met |
-| shaper_margin | at least 55 deg | 73.0 | 74.2 | no value | 74.2 | missed at fast_hot, where the loop bench's shaper copies start wrong (pending) |
+| booster_margin | at least 55 deg | 63.3 to 73.5 | 61.3 to 70.8 | 93.7 to 94.2 | 62.6 to 73.4 | not measured at fast_hot (pending) |
+| shaper_margin | at least 55 deg | 73.0 | 74.2 | no value | 74.2 | not measured at fast_hot, where the loop bench's shaper copies start wrong (pending) |
 | startup | at most 10 us | 1.31 | 1.37 | 1.27 | 1.41 | met |
 | gain_mismatch (10 samples) | 60 to 140 mV/fC | 96.6 to 101.9 | | | | met |
 | peaking_mismatch (10 samples) | 0.8 to 1.2 us | 0.979 to 0.997 | | | | met |
@@ -62,9 +62,9 @@ measures may fail. A range is the spread over the detector capacitances of
 | reset_decay_low_supply (own row, 1.08 V) | 5 to 20 us | | | 7.35 | | met |
 | reset_decay_low_supply_mismatch (own row, 1.08 V) | 5 to 20 us | | | 6.70 to 8.22 | | met |
 | peaking_mismatch_corners (own row) | 0.8 to 1.2 us | | 1.06 to 1.09 | 0.883 to 0.90 | | met |
-| srst_margin (own row, 2 to 8 pF) | at least 55 deg | 60.0 to 62.1 | 66.7 to 75.4 | 61.0 to 66.4 | 61.5 to 65.8 | met |
-| replica_margin (own row) | at least 55 deg | 73.5 | 74.4 | 81.8 | 74.5 | met |
-| reference_margin (own row) | at least 55 deg | 82.6 | 79.1 | 80.8 | 85.7 | met |
+| srst_margin (own row, 2 to 8 pF) | at least 55 deg | 60.0 to 62.1 | 66.7 to 75.4 | 61.0 to 66.4 | 61.5 to 65.8 | not measured at fast_hot (pending) |
+| replica_margin (own row) | at least 55 deg | 73.5 | 74.4 | 81.8 | 74.5 | not measured at fast_hot (pending) |
+| reference_margin (own row) | at least 55 deg | 82.6 | 79.1 | 80.8 | 85.7 | not measured at fast_hot (pending) |
 | wake_baseline_mismatch (own row, 10 samples) | at most 2 mV | | | 0.01 to 414, 6 outside | 0.003 to 0.32 | missed at fast_hot (pending) |
 | wake_gain_mismatch (own row, 10 samples) | at most 2 % | | | 0.18 to 100, 6 outside | 0.04 to 0.86 | missed at fast_hot (pending) |
 | supply_ramp_srst (own row) | at least 0.9 of DVDD | 0.99997 | 0.99988 | 0.99998 | 0.99994 | met |
