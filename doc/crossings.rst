@@ -155,5 +155,26 @@ signoff/pending), so this crossing is covered by that open item.
 The channel bench runs at ff, 85 C with wcs passives at 1.32 and 1.08 V with
 ``signoff sim crossings/decayshaper_crossings.toml channel --corner
 fast_hot_wcs_passives,fast_hot_wcs_passives_low_supply --samples 0 -j 2``.
-Its figures are not recorded yet, because the run had not finished when
-this record was written. It stays in signoff/pending as crossings_channel.
+Both runs met every binding row that the bench holds, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - fast_hot_wcs_passives (1.32 V)
+     - fast_hot_wcs_passives_low_supply (1.08 V)
+   * - 1 fC pulse after wake-up (mV)
+     - 94.0
+     - 93.8
+   * - wake-up baseline error (mV)
+     - 1.44
+     - 1.40
+   * - wake-up gain error (%)
+     - 0.32
+     - 0.34
+   * - active power (mW)
+     - 2.17
+     - 1.69
+   * - power-down current at 85 C (uA, stretch)
+     - 11.9
+     - 9.97
