@@ -16,6 +16,10 @@ decayshaper loop: CSA, booster and shaper loop gains
 .param vdd  = 1.2
 .param cdet = 5p
 
+* The shaper copies' resistor lines leave the matrix singular in gmin
+* stepping at fast_hot, so every node gets a shunt far above any impedance here.
+.option rshunt=1e15
+
 .include loop_csa.inc
 .include loop_shaper.inc
 

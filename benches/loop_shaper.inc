@@ -169,21 +169,49 @@ let phase3 = 180 + 180/pi*cph(t3)
 let phase4 = 180 + 180/pi*cph(t4)
 let phase5 = 180 + 180/pi*cph(t5)
 
+* A measure that finds nothing keeps the value set before it, so each margin
+* starts far out of range and only the margins found are printed. The least
+* is printed only when all five were found.
+let differentiator_margin_deg = 1e9
+let srst_shaper_margin_deg    = 1e9
+let integrator1_margin_deg    = 1e9
+let integrator2_margin_deg    = 1e9
+let buffer_margin_deg         = 1e9
 meas ac differentiator_margin_deg find phase1 when mag1=1 fall=1
 meas ac srst_shaper_margin_deg    find phase2 when mag2=1 fall=1
 meas ac integrator1_margin_deg    find phase3 when mag3=1 fall=1
 meas ac integrator2_margin_deg    find phase4 when mag4=1 fall=1
 meas ac buffer_margin_deg         find phase5 when mag5=1 fall=1
 
-* A failed measure leaves its vector undefined, so the least is not printed.
-let low12 = (differentiator_margin_deg + srst_shaper_margin_deg - abs(differentiator_margin_deg - srst_shaper_margin_deg))/2
-let low34 = (integrator1_margin_deg + integrator2_margin_deg - abs(integrator1_margin_deg - integrator2_margin_deg))/2
-let low14 = (low12 + low34 - abs(low12 - low34))/2
-let shaper_margin_deg = (low14 + buffer_margin_deg - abs(low14 - buffer_margin_deg))/2
-print differentiator_margin_deg
-print srst_shaper_margin_deg
-print integrator1_margin_deg
-print integrator2_margin_deg
-print buffer_margin_deg
-print shaper_margin_deg
+let margins = vector(5)
+let margins[0] = differentiator_margin_deg
+let margins[1] = srst_shaper_margin_deg
+let margins[2] = integrator1_margin_deg
+let margins[3] = integrator2_margin_deg
+let margins[4] = buffer_margin_deg
+let shaper_margin_deg = minimum(margins)
+let found = 0
+if differentiator_margin_deg lt 1e8
+  print differentiator_margin_deg
+  let found = found + 1
+end
+if srst_shaper_margin_deg lt 1e8
+  print srst_shaper_margin_deg
+  let found = found + 1
+end
+if integrator1_margin_deg lt 1e8
+  print integrator1_margin_deg
+  let found = found + 1
+end
+if integrator2_margin_deg lt 1e8
+  print integrator2_margin_deg
+  let found = found + 1
+end
+if buffer_margin_deg lt 1e8
+  print buffer_margin_deg
+  let found = found + 1
+end
+if found eq 5
+  print shaper_margin_deg
+end
 .endc
