@@ -79,11 +79,17 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | sed '/^$$/d'
 
+# The configurations run side by side, because the drawn core's few long runs
+# would otherwise wait for the channel's many short ones. Each log is printed
+# whole once both have ended.
 signoff: rtl layout
 	mkdir -p build
+	@for config in $(CONFIGS); do \
+	    signoff run $$config > build/signoff.$$(basename $$config .toml).log 2>&1 & \
+	done; wait
 	@status=0; for config in $(CONFIGS); do \
 	    log=build/signoff.$$(basename $$config .toml).log; \
-	    signoff run $$config | tee $$log; \
+	    cat $$log; \
 	    tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
 	done; exit $$status
 

@@ -3,7 +3,8 @@
 * ------------------------------------------------------------------------------
 * The peaks go to pulse_peaks.txt in the run folder (charge in C, height in
 * mV, peak time in us from the charge's centroid at 1.01 us) for
-* scripts/pulse_figures.py. The deck that includes this names its output out
+* scripts/pulse_figures.py, and each pulse to pulse_wave_CHARGE.txt for the
+* datasheet's plot. The deck that includes this names its output out
 * and its CSA output xdut.csa_out, and takes the charge from {charge}.
 
 .control
@@ -20,6 +21,7 @@ foreach q 1e-16 2e-16 3e-16 4e-16 5e-16 6e-16 7e-16 8e-16 9e-16 1e-15
   let height_mv = (top - base)*1e3
   let time_us = (top_at - 1.01u)*1e6
   echo "$q $&height_mv $&time_us" >> pulse_peaks.txt
+  wrdata pulse_wave_$q.txt out
 end
 let out_dc_v = base
 print out_dc_v
