@@ -9,12 +9,14 @@ CORNER   ?= typical
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
 KIT_CELLS := sg13g2_lgcp_1
 RTL       := rtl/wake_sequencer.sv
 TB        := tb/channel_stub.sv tb/wake_sequencer_tb.sv
 
-.PHONY: all setup rtl tables layout logic-bench channel pulse noise loop startup \
-        crossings unit signoff test pending clean
+.PHONY: all setup rtl tables layout flow flow-plot logic-bench channel pulse noise \
+        loop startup crossings unit signoff test pending clean
 
 all: rtl tables
 
@@ -41,6 +43,18 @@ tables:
 
 layout: setup
 	$(PYTHON) layout/csa_core.py build/gds/csa_core.gds doc/plots/csa_core.png
+
+# ------------------------------------------------------------------------------
+# Sequencer through the OpenROAD flow
+# ------------------------------------------------------------------------------
+
+FLOW_GDS := build/flow/results/ihp-sg13g2/wake_sequencer/base/6_final.gds
+
+flow:
+	$(PYTHON) flow/run_flow.py
+
+flow-plot:
+	$(KLAYOUT_PYTHON) scripts/plot_sequencer_layout.py $(FLOW_GDS) doc/plots/sequencer_layout.png
 
 # ------------------------------------------------------------------------------
 # Benches
