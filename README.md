@@ -53,7 +53,9 @@ The figures given for them are what the void runs printed. A range is the spread
 | logic_bench | 0 failures | 0 | | | | met |
 | logic_reset | 0 unknown outputs | 0 | | | | met |
 | model_agreement | at most 5 % | | | | | not built |
-| logic_setup_slack, logic_hold_slack, logic_routing | no negative slack, no violation | | | | | not built |
+| logic_setup_slack | at least 0 ns | | | | | met, see Logic flow |
+| logic_hold_slack | at least 0 ns | | | | | met, see Logic flow |
+| logic_routing | 0 violations | | | | | met, see Logic flow |
 | enc_stretch (stretch) | at most 150 e- | 201.4 | 177.3 | 239.3 | 198.8 | missed, gates nothing |
 | pd_current at 85 C (stretch) | at most 1 uA | 3.90 | 1.16 | 11.3 | 1.16 | missed, gates nothing |
 | reset_decay (own row) | 5 to 20 us | 12.0 | 16.0 | 8.0 | 16.2 | met |
@@ -107,6 +109,51 @@ power-down current at 85 C is leakage. Both stretch rows are printed and
 gate nothing. Every open item is listed in signoff/pending, and the runs at
 the crossings of the specified ranges are recorded in doc/crossings.rst.
 
+## Logic flow
+
+The sequencer goes from rtl/wake_sequencer.sv to a routed block through the
+stock OpenROAD flow of the kit (OpenROAD-flow-scripts, platform ihp-sg13g2).
+`make flow` runs flow/run_flow.py, which calls the flow's own Makefile with
+flow/config.mk and flow/constraint.sdc and keeps every output under
+build/flow. The flow repairs timing at the kit's slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) libraries together, with a second timing repair after the
+clock tree so that it sees the propagated clock. The script then times the
+routed database with the flow's extracted SPEF in one OpenROAD session for each
+corner and prints the worst slack of the two and the detailed router's
+violation count. The bench `flow` of signoff/decayshaper.toml runs it.
+
+The constraints are listed below.
+
+| Item | Value |
+|---|---|
+| Clock (CLK) | 100 ns |
+| Clock uncertainty | 0.2 ns |
+| Input delay of PD, output delay of SRST and READY | 10 ns |
+| Drivers of CLK and PD | sg13g2_buf_1, sg13g2_buf_2 |
+| Load on SRST and READY | 20 fF |
+| Derate | 0.95 early, 1.05 late, on cells and nets |
+
+The block is 150 by 150 um with the core 20 um inside the die, because IHP's
+power ring needs a core of at least 100 um. It holds 121 cells besides fill, 16 of them
+flip-flops, 27 hold delay cells and 5 clock buffers behind the kit's clock gate,
+at 18% utilisation. The slack per corner, from the routed layout, was read
+from the run `signoff sim signoff/decayshaper.toml flow --corner typical -j 2`
+of this commit (51 s on 2 cores).
+
+| Corner | Setup slack | Hold slack |
+|---|---|---|
+| slow (1.08 V, 125 C) | 88.07 ns | 0.531 ns |
+| fast (1.32 V, -40 C) | 89.07 ns | 0.102 ns |
+
+The detailed router left 0 violations. The flow's SPEF comes from one set of
+OpenRCX rules, which both corners share. The kit's minimal KLayout deck, run
+once on this GDS through the flow's `drc` target, reported only its 15 global
+density and fill rules, which the chip's fill must meet. The picture below
+shows the routed block (Metal1 to TopMetal2), drawn by
+scripts/plot_sequencer_layout.py with `make flow-plot` after `make flow`.
+
+![Routed wake-up sequencer](doc/plots/sequencer_layout.png)
+
 ## Operating conditions
 
 The channel is specified at 1.08 to 1.32 V on VDD and DVDD (at the same
@@ -137,9 +184,10 @@ VSS. SRST high holds the CSA and the differentiator in reset.
 ## Set-up and use
 
 The project needs the tools of the `chip` machine image: ngspice 45 with
-OSDI and d_cosim, Icarus Verilog, Magic, netgen and KLayout, Python 3 with
-NumPy and gdstk (from PyPI, installed by `make setup`), the IHP SG13G2 kit
-under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line
+OSDI and d_cosim, Icarus Verilog, Magic, netgen and KLayout,
+OpenROAD-flow-scripts with OpenROAD and Yosys under `$FLOW_HOME` (by default
+/opt/orfs/flow), Python 3 with NumPy and gdstk (from PyPI, installed by `make
+setup`), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line
 that `signoff` prints is its verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is on the pending list,
 signoff/pending, which CI prints.
@@ -151,7 +199,9 @@ make channel        # the whole channel at typical, with its plot in doc/plots/
 bash .ci/run        # installs what is missing and runs make test
 ```
 
-`make test` runs the unit tests of the measurement scripts, draws the CSA
+`make flow` runs the sequencer through the OpenROAD flow, and `make
+flow-plot` then draws its picture. `make test` runs the unit tests of the
+measurement scripts, draws the CSA
 core (`make layout`), then runs `signoff run` whole on each configuration in
 signoff/ and prints the pending list. A single bench runs at one corner with
 `make pulse CORNER=slow_cold` (also noise, loop, startup and channel), and a
@@ -168,6 +218,7 @@ corners of crossings/decayshaper_crossings.toml, outside CI.
 | layout/ | the gdstk script that draws the CSA core |
 | crossings/ | the crossing corners, run by make crossings and not by CI |
 | rtl/ | the wake-up sequencer |
+| flow/ | the OpenROAD flow script of the sequencer, its configuration and constraints |
 | tb/ | the sequencer's self-checking testbench and its channel stand-in |
 | benches/ | ngspice decks that signoff runs |
 | scripts/ | table generation and post-processing of the benches |
