@@ -134,11 +134,11 @@ The constraints are listed below.
 | Derate | 0.95 early, 1.05 late, on cells and nets |
 
 The block is 150 by 150 um with the core 20 um inside the die, because IHP's
-power ring needs a core of at least 100 um. It holds 121 cells besides fill, 16 of them
-flip-flops, 27 hold delay cells and 5 clock buffers behind the kit's clock gate,
-at 18% utilisation. The slack per corner, from the routed layout, was read
-from the run `signoff sim signoff/decayshaper.toml flow --corner typical -j 2`
-of this commit (51 s on 2 cores).
+power ring needs a core of at least 100 um. It holds 121 cells besides fill,
+16 of them flip-flops, 27 hold delay cells and 5 clock buffers behind the
+kit's clock gate, at 18% utilisation. The slack per corner, from the routed
+layout, was read from the run `signoff sim signoff/decayshaper.toml flow
+--corner typical -j 2` of this commit (51 s on 2 cores).
 
 | Corner | Setup slack | Hold slack |
 |---|---|---|
