@@ -12,6 +12,8 @@ export PDK_ROOT
 KIT_CELLS := sg13g2_lgcp_1
 RTL       := rtl/wake_sequencer.sv
 TB        := tb/channel_stub.sv tb/wake_sequencer_tb.sv
+MODEL     ?= build/model/decayshaper.osdi
+LOGIC_RUN := build/logic_model
 
 .PHONY: all setup rtl tables layout logic-bench channel pulse noise loop startup \
         crossings unit signoff test pending clean
@@ -46,9 +48,18 @@ layout: setup
 # Benches
 # ------------------------------------------------------------------------------
 
-logic-bench: build/rtl/wake_sequencer_tb.vvp
-	vvp -n build/rtl/wake_sequencer_tb.vvp | tee build/rtl/logic.log
-	@grep -q '^failures = ' build/rtl/logic.log || { echo "logic-bench: the testbench printed no result" >&2; exit 1; }
+# The model testbench runs in a lower-case folder of links, because ngspice
+# lowers the case of d_cosim's path.
+logic-bench: build/rtl/wake_sequencer_tb.vvp build/rtl/wake_sequencer.vvp $(MODEL)
+	vvp -n build/rtl/wake_sequencer_tb.vvp > build/rtl/logic.log
+	rm -rf $(LOGIC_RUN)
+	mkdir -p $(LOGIC_RUN)
+	cp benches/logic_model.sp $(LOGIC_RUN)/
+	ln -s $(abspath build/rtl/wake_sequencer.vvp) $(LOGIC_RUN)/wake_sequencer.vvp
+	ln -s $(abspath $(MODEL)) $(LOGIC_RUN)/decayshaper.osdi
+	cd $(LOGIC_RUN) && ngspice -b logic_model.sp > ngspice.log 2>&1 || { tail -n 20 ngspice.log >&2; exit 1; }
+	$(PYTHON) scripts/logic_model.py $(LOGIC_RUN)/logic_model.txt --cycles 3 > $(LOGIC_RUN)/checks.log
+	$(PYTHON) scripts/logic_total.py build/rtl/logic.log $(LOGIC_RUN)/checks.log
 
 channel: setup rtl
 	signoff sim $(CONFIG) channel --corner $(CORNER)
