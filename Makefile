@@ -10,13 +10,14 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
 KIT_CELLS := sg13g2_lgcp_1
+MODEL     := build/model/decayshaper.osdi
 RTL       := rtl/wake_sequencer.sv
 TB        := tb/channel_stub.sv tb/wake_sequencer_tb.sv
 
-.PHONY: all setup rtl tables layout logic-bench channel pulse noise loop startup \
+.PHONY: all setup rtl model tables layout logic-bench channel pulse noise loop startup \
         crossings unit signoff test pending clean
 
-all: rtl tables
+all: rtl model tables
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy matplotlib gdstk==1.0.2
@@ -35,6 +36,12 @@ build/rtl/wake_sequencer_tb.vvp: $(RTL) $(TB) build/rtl/kit_cells.v
 	iverilog -g2012 -s wake_sequencer_tb -o $@ $(RTL) $(TB) build/rtl/kit_cells.v
 
 rtl: build/rtl/wake_sequencer.vvp
+
+$(MODEL): model/decayshaper.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+model: $(MODEL)
 
 tables:
 	$(PYTHON) scripts/gmid_tables.py
@@ -79,7 +86,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | sed '/^$$/d'
 
-signoff: rtl layout
+signoff: rtl model layout
 	mkdir -p build
 	@status=0; for config in $(CONFIGS); do \
 	    log=build/signoff.$$(basename $$config .toml).log; \
