@@ -13,11 +13,10 @@ KIT_CELLS := sg13g2_lgcp_1
 MODEL     := build/model/decayshaper.osdi
 RTL       := rtl/wake_sequencer.sv
 TB        := tb/channel_stub.sv tb/wake_sequencer_tb.sv
-MODEL     ?= build/model/decayshaper.osdi
 LOGIC_RUN := build/logic_model
 
 .PHONY: all setup rtl model tables layout logic-bench channel pulse noise loop startup \
-        crossings unit signoff test pending clean
+        crossings model-linearity model-noise model-enc unit signoff test pending clean
 
 all: rtl model tables
 
@@ -55,16 +54,20 @@ layout: setup
 # Benches
 # ------------------------------------------------------------------------------
 
-# The model testbench runs in a lower-case folder of links, because ngspice
-# lowers the case of d_cosim's path.
+# Model decks run in a folder of links under build/, because pre_osdi takes its
+# path from the deck and ngspice lowers the case of d_cosim's path.
+define model_run
+rm -rf $(1)
+mkdir -p $(1)
+cp $(2) $(1)/
+ln -s $(abspath $(MODEL)) $(1)/decayshaper.osdi
+$(if $(3),ln -s $(abspath $(3)) $(1)/$(notdir $(3)))
+cd $(1) && ngspice -b $(notdir $(2)) > ngspice.log 2>&1 || { tail -n 20 ngspice.log >&2; exit 1; }
+endef
+
 logic-bench: build/rtl/wake_sequencer_tb.vvp build/rtl/wake_sequencer.vvp $(MODEL)
 	vvp -n build/rtl/wake_sequencer_tb.vvp > build/rtl/logic.log
-	rm -rf $(LOGIC_RUN)
-	mkdir -p $(LOGIC_RUN)
-	cp benches/logic_model.sp $(LOGIC_RUN)/
-	ln -s $(abspath build/rtl/wake_sequencer.vvp) $(LOGIC_RUN)/wake_sequencer.vvp
-	ln -s $(abspath $(MODEL)) $(LOGIC_RUN)/decayshaper.osdi
-	cd $(LOGIC_RUN) && ngspice -b logic_model.sp > ngspice.log 2>&1 || { tail -n 20 ngspice.log >&2; exit 1; }
+	$(call model_run,$(LOGIC_RUN),benches/logic_model.sp,build/rtl/wake_sequencer.vvp)
 	$(PYTHON) scripts/logic_model.py $(LOGIC_RUN)/logic_model.txt --cycles 3 > $(LOGIC_RUN)/checks.log
 	$(PYTHON) scripts/logic_total.py build/rtl/logic.log $(LOGIC_RUN)/checks.log
 
@@ -74,6 +77,27 @@ channel: setup rtl
 
 pulse noise loop startup: rtl
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# ------------------------------------------------------------------------------
+# Model records, outside CI
+# ------------------------------------------------------------------------------
+# The transistor ENC points come from the noise bench on the schematic at
+# typical (signoff sim $(CONFIG) noise --corner typical --at cdet=2p,5p,8p).
+
+RECORDS        := build/model_records
+TRANSISTOR_ENC := 2=141.22 5=201.37 8=271.30
+
+model-linearity: setup $(MODEL)
+	$(call model_run,$(RECORDS)/linearity,benches/model_linearity.sp)
+	$(PYTHON) scripts/model_records.py linearity $(RECORDS)/linearity/model_peaks.txt doc/plots/model_linearity.png
+
+model-noise: setup $(MODEL)
+	$(call model_run,$(RECORDS)/noise,benches/model_noise.sp)
+	$(PYTHON) scripts/model_records.py noise $(RECORDS)/noise/model_spectrum.txt $(RECORDS)/noise/model_enc.txt doc/plots/model_noise.png
+
+model-enc: setup $(MODEL)
+	$(call model_run,$(RECORDS)/enc,benches/model_noise.sp)
+	$(PYTHON) scripts/model_records.py enc $(RECORDS)/enc/model_enc.txt doc/plots/model_enc.png --transistor $(TRANSISTOR_ENC)
 
 # ------------------------------------------------------------------------------
 # Crossings, outside CI

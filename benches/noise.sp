@@ -13,6 +13,7 @@ decayshaper noise: ENC at 5 pF from .noise and a 1 fC pulse
 .include ../circuits/decayshaper_analog.spice
 
 .param vdd=1.2
+.param cdet=5p
 .param charge=1f t_charge=1u edge=1n width=20n
 
 * supply and control pins through kit buffers
@@ -22,7 +23,7 @@ xbuf_pd  pd   low vdd 0 sg13g2_buf_1
 xbuf_sr  srst low vdd 0 sg13g2_buf_1
 
 * detector and load
-cdet   in 0 5p
+cdet   in 0 {cdet}
 idet   in 0 dc 0 ac 1 pulse(0 {charge/width} {t_charge} {edge} {edge} {width-edge} 1)
 xdut   in out pd srst vdd 0 decayshaper_analog
 cload  out 0 2p
