@@ -4,13 +4,10 @@
 # ------------------------------------------------------------------------------
 """Figures and plots of the model's long records.
 
-    model_records.py linearity PEAKS PLOT
-    model_records.py noise SPECTRUM ENC_TABLE PLOT
-    model_records.py enc ENC_TABLE PLOT [--transistor CDET_PF=ENC_E ...]
-
-PEAKS holds a charge in C and a height in mV per line, ENC_TABLE a detector
-capacitance in F, the integrated output noise in V rms and the 1 fC height in
-mV per line. SPECTRUM is the wrdata file of onoise_spectrum in V/rtHz.
+A peaks file holds a charge in C and a height in mV per line, an ENC table a
+detector capacitance in F, the integrated output noise in V rms and the 1 fC
+height in mV per line. A spectrum is the wrdata file of onoise_spectrum in
+V/rtHz, under a line of names.
 """
 
 import argparse
