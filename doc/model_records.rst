@@ -173,7 +173,10 @@ The deck holds four model instances. Two are woken by the sequencer (quiet
 and probe) and two stay awake from the operating point (awake and
 reference). Probe and awake receive 1 fC through a capacitor of 1 fC / VDD
 from a copy of READY of opposite sign, so the test charge is an electron
-charge that arrives with READY's edge. scripts/logic_model.py reads the
+charge that arrives with READY's edge. The same copy draws the opposite
+charge when READY falls, and its tail still lies on the awake channel in the
+next cycle (0.27 mV at READY), so each pulse is taken above its own level at
+READY. scripts/logic_model.py reads the
 waveforms and checks each cycle. scripts/logic_total.py adds the failures of
 both testbenches into the one ``failures`` figure of the logic_bench row.
 
@@ -193,7 +196,7 @@ The checks are given in the table below.
    * - Baseline after READY
      - the same, from READY until PD rises
    * - Gain at READY
-     - the peak of probe above quiet within 2 % of the peak of awake above reference
+     - the peak of probe above quiet within 2 % of the peak of awake above reference, each above its level at READY
    * - READY fall
      - READY falls within 50 ns of PD rising
    * - Outputs in power-down
@@ -222,7 +225,7 @@ The worst of the three cycles is shown.
      - 0.0002 mV
      - 0
    * - Gain error at READY
-     - 0.34 %
+     - 0.022 %
      - 0
    * - READY fall after PD rises
      - 1.4 ns
@@ -234,4 +237,6 @@ The worst of the three cycles is shown.
 The model's bias state has a time constant of 0.3 us (tau_b), which takes
 2.07 us to come within 0.1 % of 1, and SRST opens 1.92 to 1.99 us after PD
 falls. The logic_bench row therefore reads 6 failures with this model, all
-of them from the model's bias, while the Icarus testbench reads none.
+of them from the model's bias, while the Icarus testbench reads none. In a
+run of the same deck with tau_b set to 0.2 us, the bias settled in 1.385 us
+and every check passed.

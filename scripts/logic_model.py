@@ -224,8 +224,12 @@ def check_ready(data, vdd, cycle, fall, rise, result):
     if not indices:
         result.fail(ready, f"no points after READY to measure the gain (cycle {cycle})")
         return
-    woken = max(data["out_probe"][index] - data["out_quiet"][index] for index in indices)
-    awake = max(data["out_awake"][index] - data["out_reference"][index] for index in indices)
+    # Each pulse is taken above its own level at READY, because the awake
+    # channel still carries the tail of the previous cycle's charges.
+    probe = difference(data["out_probe"], data["out_quiet"])
+    awake = difference(data["out_awake"], data["out_reference"])
+    woken = max(probe[index] for index in indices) - value_at(time, probe, ready)
+    awake = max(awake[index] for index in indices) - value_at(time, awake, ready)
     if awake < LEAST_PULSE_V:
         result.fail(ready, f"the awake channel's test pulse is {awake * 1e3:.3f} mV, too small to compare (cycle {cycle})")
         return

@@ -18,7 +18,7 @@ BASE = 0.35
 
 def cycle(fall, **changes):
     values = dict(fall=fall, rise=fall + 12e-6, open=fall + 2e-6, ready=fall + 8e-6, ready_fall=20e-9,
-                  tau_bias=0.25e-6, offset=1.5e-3, probe=99e-3, awake=100e-3, bump=0.0)
+                  tau_bias=0.25e-6, offset=1.5e-3, probe=99e-3, awake=100e-3, bump=0.0, tail=0.0)
     values.update(changes)
     return values
 
@@ -56,6 +56,8 @@ def waveforms(cycles, stop):
                 quiet += item["bump"]
             signal += item["probe"] * pulse(time - item["ready"])
             awake += item["awake"] * pulse(time - item["ready"])
+            if item["fall"] <= time < item["rise"]:
+                awake += item["tail"]
         data["time"].append(time)
         data["pd"].append(VDD * pd)
         data["srst"].append(VDD * srst)
@@ -123,6 +125,13 @@ def test_double_gain_fails():
     result = run([cycle(2e-6, probe=200e-3)])
     assert len(result.failures) == 1
     assert result.figures["gain_error_at_ready_pct"] == pytest.approx(100.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("tail", [0.5e-3, -0.5e-3])
+def test_awake_tail_is_not_gain(tail):
+    result = run([cycle(2e-6, tail=tail)])
+    assert result.failures == []
+    assert result.figures["gain_error_at_ready_pct"] == pytest.approx(1.0, rel=1e-3)
 
 
 def test_inverted_test_pulse_fails():
