@@ -51,16 +51,16 @@ the table below.
    * - Figure
      - Value
    * - Gain of the fitted line
-     - 78.34 mV/fC
+     - 102.52 mV/fC
    * - Largest deviation up to 1 fC, of the 1 fC peak
-     - 0.00006 %
+     - 0.0004 %
    * - Largest deviation up to 10 fC
-     - 0.0005 %
+     - 0.007 %
    * - Charge where the deviation leaves 2 %
      - not reached up to 10 fC
 
 The model has no output swing limit, so its pulse stays linear past the
-supply (the 10 fC peak is 783 mV above a 0.333 V baseline). This record
+supply (the 10 fC peak is 1025 mV above a 0.334 V baseline). This record
 therefore shows the model's linear equations only and says nothing about
 where the transistors compress. The transistor figure up to 1 fC is the
 pulse bench's linearity row.
@@ -73,8 +73,8 @@ pulse bench's linearity row.
 The output noise was taken by ``.noise`` from 1 Hz to 100 MHz at 20 points
 per decade, the band of the noise bench. scripts/model_records.py
 integrates the spectrum and checks the result against ngspice's own total
-within 2 %. The ENC is the integrated noise divided by the 1 fC peak of the
-same deck. The results of ``make model-noise`` at 5 pF are given in the
+within 2 % (2952.8 against 2952.3 uV rms). The ENC is ngspice's total divided
+by the 1 fC peak of the same deck. The results of ``make model-noise`` at 5 pF are given in the
 table below, beside the noise bench on the schematic at typical.
 
 .. list-table::
@@ -84,25 +84,26 @@ table below, beside the noise bench on the schematic at typical.
      - Model
      - Transistors (schematic)
    * - Integrated output noise
-     - 1197 uV rms
+     - 2952 uV rms
      - 3267 uV rms
    * - 1 fC peak
-     - 78.34 mV
+     - 102.5 mV
      - 101.3 mV
    * - ENC at 5 pF
-     - 95.4 e-
+     - 179.7 e-
      - 201.4 e-
    * - Output noise density at 1 kHz
-     - 51 nV/rtHz
+     - 204 nV/rtHz
      -
    * - Output noise density at 100 kHz
-     - 1598 nV/rtHz
+     - 3758 nV/rtHz
      -
 
-The model's ENC is less than half the transistor figure, because its noise
-parameters (en_white, kf_flicker and i_shot) are still at their first
-defaults and are not taken from the noise bench. The model must not be used
-for ENC until they are.
+The model's ENC is 10.7 % below the transistor figure at 5 pF, although its
+noise parameters (en_white, kf_flicker and i_shot) are fitted to the noise
+bench at typical by the model bench. The model therefore gives the shape of
+the ENC against capacitance, and the transistor figure stays the one that
+counts.
 
 .. image:: plots/model_noise.png
 
@@ -124,33 +125,33 @@ table below.
      - Transistor ENC (schematic)
      - Model against transistors
    * - 2 pF
-     - 56.7 e-
+     - 128.7 e-
      - 141.2 e-
-     - -59.8 %
+     - -8.9 %
    * - 3 pF
-     - 69.3 e-
+     - 144.4 e-
      -
      -
    * - 4 pF
-     - 82.2 e-
+     - 161.6 e-
      -
      -
    * - 5 pF
-     - 95.4 e-
+     - 179.7 e-
      - 201.4 e-
-     - -52.6 %
+     - -10.7 %
    * - 6 pF
-     - 108.7 e-
+     - 198.6 e-
      -
      -
    * - 7 pF
-     - 122.0 e-
+     - 218.0 e-
      -
      -
    * - 8 pF
-     - 135.5 e-
+     - 237.9 e-
      - 271.3 e-
-     - -50.1 %
+     - -12.3 %
 
 The specification's ENC limit of 250 e- applies at 5 pF. At 8 pF the
 transistors read 271.3 e-, which no row holds.
@@ -175,7 +176,7 @@ reference). Probe and awake receive 1 fC through a capacitor of 1 fC / VDD
 from a copy of READY of opposite sign, so the test charge is an electron
 charge that arrives with READY's edge. The same copy draws the opposite
 charge when READY falls, and its tail still lies on the awake channel in the
-next cycle (0.27 mV at READY), so each pulse is taken above its own level at
+next cycle (0.25 mV at READY), so each pulse is taken above its own level at
 READY. scripts/logic_model.py reads the
 waveforms and checks each cycle. scripts/logic_total.py adds the failures of
 both testbenches into the one ``failures`` figure of the logic_bench row.
@@ -213,30 +214,34 @@ The worst of the three cycles is shown.
      - Value
      - Failed cycles
    * - Bias settling after PD falls
-     - 2.085 us
-     - 3 of 3
+     - 1.911 us
+     - 0
    * - Bias error when SRST opens
-     - 0.166 %
-     - 3 of 3
+     - 0.095 %
+     - 0
    * - Baseline error at READY
      - 0 mV
      - 0
    * - Baseline error from READY to PD
-     - 0.0002 mV
+     - 0.032 mV
      - 0
    * - Gain error at READY
-     - 0.022 %
+     - 0.019 %
      - 0
    * - READY fall after PD rises
-     - 1.4 ns
+     - 1.6 ns
      - 0
    * - Outputs in power-down
      -
      - 0
 
-The model's bias state has a time constant of 0.3 us (tau_b), which takes
-2.07 us to come within 0.1 % of 1, and SRST opens 1.92 to 1.99 us after PD
-falls. The logic_bench row therefore reads 6 failures with this model, all
-of them from the model's bias, while the Icarus testbench reads none. In a
-run of the same deck with tau_b set to 0.2 us, the bias settled in 1.385 us
-and every check passed.
+The logic_bench row reads 0 failures with this model, and the Icarus
+testbench reads none either. The margins are small. The model's bias state
+has a time constant of 0.276 us (tau_b), which comes within 0.1 % of 1 after
+1.911 us, and SRST opens 1.92 to 1.99 us after PD falls, so the bias is
+0.075 to 0.095 % off 1 at the release. The release check fails for a tau_b
+above 0.278 us, and the settling check above 0.289 us. With an earlier model whose tau_b was 0.3 us, the bias settled
+in 2.085 us, was 0.166 % off when SRST opened, and the row read 6 failures.
+The model's baseline is exactly settled at READY because its SRST charge
+injection (q_srst) is zero, so the baseline checks hold the model's own
+recovery only.

@@ -162,9 +162,10 @@ def noise(spectrum, table, capacitance_pf=5.0):
     if abs(integrated_v / total_v - 1) > TOTAL_AGREEMENT:
         raise RecordDataError(f"the spectrum integrates to {integrated_v:.4g} V, ngspice's total is {total_v:.4g} V")
     return {
-        "onoise_uv": integrated_v * 1e6,
+        "onoise_uv": total_v * 1e6,
+        "spectrum_onoise_uv": integrated_v * 1e6,
         "peak_1fc_mv": height_mv,
-        "enc_e": enc_electrons(integrated_v, height_mv),
+        "enc_e": enc_electrons(total_v, height_mv),
         "density_1khz_nv": density_at(spectrum, 1e3) * 1e9,
         "density_100khz_nv": density_at(spectrum, 1e5) * 1e9,
     }

@@ -141,6 +141,14 @@ def test_known_enc_at_5pf(tmp_path):
     assert figures["density_1khz_nv"] == pytest.approx(density * 1e9, rel=1e-9)
 
 
+def test_enc_follows_ngspice_total_within_agreement():
+    spectrum = [(f, 1e-3 / math.sqrt(1e6 - 1)) for f in log_grid(1, 1e6)]
+    figures = model_records.noise(spectrum, [(5.0, 1.01e-3, 100.0)])
+    assert figures["onoise_uv"] == pytest.approx(1010.0, rel=1e-9)
+    assert figures["spectrum_onoise_uv"] == pytest.approx(1000.0, rel=1e-6)
+    assert figures["enc_e"] == pytest.approx(1.01e-2 * model_records.ELECTRONS_PER_FC, rel=1e-9)
+
+
 def test_total_disagreeing_with_spectrum_fails(tmp_path):
     spectrum = [(f, 1e-9) for f in log_grid(1, 1e6)]
     with pytest.raises(model_records.RecordDataError):
