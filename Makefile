@@ -12,13 +12,15 @@ export PDK_ROOT
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 KIT_CELLS := sg13g2_lgcp_1
+MODEL     := build/model/decayshaper.osdi
 RTL       := rtl/wake_sequencer.sv
 TB        := tb/channel_stub.sv tb/wake_sequencer_tb.sv
+LOGIC_RUN := build/logic_model
 
-.PHONY: all setup rtl tables layout flow flow-plot logic-bench channel pulse noise \
-        loop startup crossings unit signoff test pending clean
+.PHONY: all setup rtl model tables layout flow flow-plot logic-bench channel pulse noise \
+        loop startup crossings model-linearity model-noise model-enc unit signoff test pending clean
 
-all: rtl tables
+all: rtl model tables
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy matplotlib gdstk==1.0.2
@@ -37,6 +39,12 @@ build/rtl/wake_sequencer_tb.vvp: $(RTL) $(TB) build/rtl/kit_cells.v
 	iverilog -g2012 -s wake_sequencer_tb -o $@ $(RTL) $(TB) build/rtl/kit_cells.v
 
 rtl: build/rtl/wake_sequencer.vvp
+
+$(MODEL): model/decayshaper.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+model: $(MODEL)
 
 tables:
 	$(PYTHON) scripts/gmid_tables.py
@@ -60,9 +68,22 @@ flow-plot:
 # Benches
 # ------------------------------------------------------------------------------
 
-logic-bench: build/rtl/wake_sequencer_tb.vvp
-	vvp -n build/rtl/wake_sequencer_tb.vvp | tee build/rtl/logic.log
-	@grep -q '^failures = ' build/rtl/logic.log || { echo "logic-bench: the testbench printed no result" >&2; exit 1; }
+# Model decks run in a folder of links under build/, because pre_osdi takes its
+# path from the deck and ngspice lowers the case of d_cosim's path.
+define model_run
+rm -rf $(1)
+mkdir -p $(1)
+cp $(2) $(1)/
+ln -s $(abspath $(MODEL)) $(1)/decayshaper.osdi
+$(if $(3),ln -s $(abspath $(3)) $(1)/$(notdir $(3)))
+cd $(1) && ngspice -b $(notdir $(2)) > ngspice.log 2>&1 || { tail -n 20 ngspice.log >&2; exit 1; }
+endef
+
+logic-bench: build/rtl/wake_sequencer_tb.vvp build/rtl/wake_sequencer.vvp $(MODEL)
+	vvp -n build/rtl/wake_sequencer_tb.vvp > build/rtl/logic.log
+	$(call model_run,$(LOGIC_RUN),benches/logic_model.sp,build/rtl/wake_sequencer.vvp)
+	$(PYTHON) scripts/logic_model.py $(LOGIC_RUN)/logic_model.txt --cycles 3 > $(LOGIC_RUN)/checks.log
+	$(PYTHON) scripts/logic_total.py build/rtl/logic.log $(LOGIC_RUN)/checks.log
 
 channel: setup rtl
 	signoff sim $(CONFIG) channel --corner $(CORNER)
@@ -70,6 +91,27 @@ channel: setup rtl
 
 pulse noise loop startup: rtl
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# ------------------------------------------------------------------------------
+# Model records, outside CI
+# ------------------------------------------------------------------------------
+# The transistor ENC points come from the noise bench on the schematic at
+# typical (signoff sim $(CONFIG) noise --corner typical --at cdet=2p,5p,8p).
+
+RECORDS        := build/model_records
+TRANSISTOR_ENC := 2=141.22 5=201.37 8=271.30
+
+model-linearity: setup $(MODEL)
+	$(call model_run,$(RECORDS)/linearity,benches/model_linearity.sp)
+	$(PYTHON) scripts/model_records.py linearity $(RECORDS)/linearity/model_peaks.txt doc/plots/model_linearity.png
+
+model-noise: setup $(MODEL)
+	$(call model_run,$(RECORDS)/noise,benches/model_noise.sp)
+	$(PYTHON) scripts/model_records.py noise $(RECORDS)/noise/model_spectrum.txt $(RECORDS)/noise/model_enc.txt doc/plots/model_noise.png
+
+model-enc: setup $(MODEL)
+	$(call model_run,$(RECORDS)/enc,benches/model_noise.sp)
+	$(PYTHON) scripts/model_records.py enc $(RECORDS)/enc/model_enc.txt doc/plots/model_enc.png --transistor $(TRANSISTOR_ENC)
 
 # ------------------------------------------------------------------------------
 # Crossings, outside CI
@@ -96,7 +138,7 @@ pending:
 # The configurations run side by side, because the drawn core's few long runs
 # would otherwise wait for the channel's many short ones. Each log is printed
 # whole once both have ended.
-signoff: rtl layout
+signoff: rtl model layout
 	mkdir -p build
 	@for config in $(CONFIGS); do \
 	    signoff run $$config > build/signoff.$$(basename $$config .toml).log 2>&1 & \
