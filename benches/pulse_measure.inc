@@ -21,7 +21,7 @@ foreach q 1e-16 2e-16 3e-16 4e-16 5e-16 6e-16 7e-16 8e-16 9e-16 1e-15
   let height_mv = (top - base)*1e3
   let time_us = (top_at - 1.01u)*1e6
   echo "$q $&height_mv $&time_us" >> pulse_peaks.txt
-  wrdata pulse_wave_$q.txt out
+  wrdata pulse_wave_{$q}.txt out
 end
 let out_dc_v = base
 print out_dc_v

@@ -71,7 +71,7 @@ foreach charge 1e-14 1e-13
   end
 
   * test charge after each delay
-  foreach wait 5 10 20 40 80
+  foreach wait 5 10 20 40 80 150
     let delay = $wait*1e-6
     let start = delay + 1e-6
     let stop = delay + 5e-6

@@ -300,9 +300,38 @@ as they stand are those of the README.
    point and find no margin, and the expression that takes the least of
    their margins then stops with an error, which voids the CSA's figures of
    the same run (loop, fast_hot). Listing the shaper's measures as ones that
-   may fail did not help, because the error comes from that expression. It
-   is not fixed. The least must be taken only over the margins that were
-   found.
+   may fail did not help, because the error comes from that expression.
+   The copies' operating point failed because the resistor lines of the
+   VREF filter left the matrix singular in gmin stepping. The loop bench now
+   gives every node 1e15 ohm to ground, as the channel bench does, and the
+   shaper copies find their margins at fast_hot (72.0 to 87.4 degrees, loop,
+   fast_hot). Each margin also starts far out of range, so that one the
+   bench does not find is left out of the least instead of voiding the run.
+
+4.8 Sequencer never reset in the model bench
+   With PD high from the operating point, d_cosim passed no edge to the
+   sequencer, so its flops stayed unknown and SRST never opened in the first
+   cycle (logic). PD now rises from 0 at 10 ns.
+
+4.9 Test charge of the wrong sign
+   A rising READY through a capacitor pushes charge into IN, so the model's
+   output went down. The test charge is taken from an inverted copy of READY
+   on a bridge output of its own, which switches on READY's edge.
+
+4.10 Old charge in the gain check
+   The awake model still carried the previous cycle's pulses at the next
+   READY (0.24 to 0.25 mV, about 0.3% of the peak). Each pulse is measured
+   above its own level at READY.
+
+4.11 Model bias too slow for the release
+   With a bias time constant of 0.3 us the model's bias took 2.085 us to
+   reach 0.1% and was 0.13 to 0.17% off when SRST opened, which gave six
+   failures (logic). The constant fitted from the reference's start-up,
+   0.276 us, clears them with 0.09 us to spare.
+
+4.12 Noise total lost before the pulse
+   The model's noise deck lost onoise_total once the following transient
+   started. The value is kept in a variable before the transient.
 
 5. Layout
 =========
@@ -319,3 +348,23 @@ as they stand are those of the README.
    microsecond, every peak reads about 14 mV high and the decay is never
    seen (pulse, typical, extracted). Tighter abstol and vntol did not change
    it. The channel benches keep the schematic core until this is found.
+
+6. Logic flow
+=============
+
+6.1 Slack read as zero
+   The first timing run printed 0.0000 ns at both corners, because
+   OpenSTA's worst_slack returns seconds. The value is scaled to ns, and the
+   figures were compared with the full path reports.
+
+6.2 Hold at the fast corner
+   After the clock tree the fast corner had -0.084 ns of hold slack at
+   wake_sync[1]/D, from the 0.2 ns clock uncertainty and the derate. A
+   timing repair after the tree, with the SDC read again and a 0.1 ns
+   margin, placed 27 hold delay cells, which leaves 0.102 ns (flow).
+
+6.3 Empty routing report
+   The detailed router leaves 5_route_drc.rpt empty when routing is clean,
+   so an empty report alone cannot tell a clean route from a report never
+   written. The flow script requires the report and the route step's
+   metrics, and their counts must agree.

@@ -32,6 +32,8 @@ def run(tmp_path, **params):
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True,
                           timeout=120, env={"PATH": "/usr/local/bin:/usr/bin:/bin", "HOME": str(tmp_path)})
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    errors = [line for line in (done.stdout + done.stderr).split("\n") if "Error" in line and "Error: measure" not in line]
+    assert not errors, errors
     values = dict(re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout))
     return {name: float(value) for name, value in values.items()}, tmp_path / "pulse_peaks.txt"
 
