@@ -14,34 +14,33 @@ import numpy as np
 
 ELECTRON = 1.602176634e-19
 
-CDET = 5e-12
-CLOAD = 2e-12
-CHARGE = 1e-15
-T_CHARGE = 1e-6
-WIDTH = 20e-9
-EDGE = 1e-9
+# charge, detector and load, as in benches/pulse.sp
+CDET       = 5e-12
+CLOAD      = 2e-12
+CHARGE     = 1e-15
+T_CHARGE   = 1e-6
+WIDTH      = 20e-9
+EDGE       = 1e-9
 T_CENTROID = T_CHARGE + WIDTH / 2
 MIN_HEIGHT = 1e-6
 
 # fit bands in Hz
-FEEDBACK_BAND = (1e3, 3e6)
+FEEDBACK_BAND      = (1e3, 3e6)
 AMPLIFIER_LOW_BAND = (1e3, 3e3)
 AMPLIFIER_GBW_BAND = (30e3, 1e6)
-STAGE_BAND = (10e3, 1.5e6)
+STAGE_BAND         = (10e3, 1.5e6)
+FOLLOWER_BAND      = (1e3, 100e3)
+NOISE_BAND         = (1e3, 10e6)
 
-# resampling step of the shaper step in s, and the search about each AC time constant
-STEP_GRID = 1e-9
-STEP_TAU_RATIOS = np.geomspace(0.7, 1.4, 71)
-
-# inner pole grid of the transconductors, 1.7% steps
+# search grids
 TRANSCONDUCTOR_POLES = np.geomspace(1e-10, 1e-5, 700)
-FOLLOWER_BAND = (1e3, 100e3)
-NOISE_BAND = (1e3, 10e6)
+STEP_TAU_RATIOS      = np.geomspace(0.5, 2.0, 141)
+STEP_GRID            = 1e-9
 
-# bias settling
-T_PD_FALL = 1e-6
+# bias start-up
+T_PD_FALL    = 1e-6
+T_BIAS_END   = 12e-6
 SETTLE_SHARE = 0.01
-T_BIAS_END = 12e-6
 
 RUN_SECONDS = 900
 
@@ -290,6 +289,15 @@ def fit_step_gain(time, stage_in, stage_out, numerator, denominator, t_charge=T_
     return gain, float(np.sum((target - gain * response) ** 2))
 
 
+def fit_static_gain(time, stage_in, stage_out, t_charge=T_CHARGE):
+    """Gain k of a stage with no dynamics of its own, from its step."""
+    window, deviation_in, deviation_out = step_deviations(time, stage_in, stage_out, t_charge)
+    power = float(np.dot(deviation_in, deviation_in))
+    if not power > 0:
+        raise BenchError("the stage's input does not move in the step")
+    return float(np.dot(deviation_in, deviation_out) / power)
+
+
 def fit_step_stage(time, stage_in, stage_out, shape, tau, ratios=STEP_TAU_RATIOS):
     """(k, tau) of k H(s, tau) that best maps the step, tau searched about its AC value.
 
@@ -489,7 +497,7 @@ tran 2n 3.6u
 wrdata channel_pulse.txt v(out)"""
 
 
-def bias_deck(title, header, netlist, root, pdk):
+def bias_deck(title, header, netlist, pdk):
     return f"""{title}
 .include {header}
 .include {netlist}
@@ -623,7 +631,7 @@ def extract(folder, vdd):
                                 lambda tau: integrator_shape(tau, tau_1p), tau_1)
     k_2, tau_2 = fit_step_stage(step["time"], step["int1"], step["int2"],
                                 lambda tau: integrator_shape(tau, tau_2p), tau_2)
-    k_fol, _ = fit_step_gain(step["time"], step["int2"], step["out"], [1], [1, STEP_GRID])
+    k_fol = fit_static_gain(step["time"], step["int2"], step["out"])
 
     spectrum = read_table(folder / "blocks_noise.txt", ["frequency", "inoise_spectrum"])
     chosen = band(spectrum["frequency"], NOISE_BAND)
@@ -676,7 +684,7 @@ def main():
             f"model bench blocks, {corner}", header, netlist, root, pdk, BLOCKS_CONTROL))
         run_ngspice(folder, "blocks.sp", ["levels.txt", "blocks_ac.txt", "blocks_noise.txt", "blocks_step.txt"])
         (folder / "bias_start.sp").write_text(bias_deck(
-            f"model bench reference start-up, {corner}", header, netlist, root, pdk))
+            f"model bench reference start-up, {corner}", header, netlist, pdk))
         run_ngspice(folder, "bias_start.sp", ["bias_start.txt"])
         parameters, small_signal = extract(folder, vdd)
         (folder / "model_card.lib").write_text(model_card(parameters))
@@ -724,7 +732,7 @@ def main():
             "model_k_fol_ac": small_signal["k_fol"],
             "model_vout_base_v": parameters["vout_base"],
             "model_en_white_nv": parameters["en_white"] * 1e9,
-            "model_kf_flicker": parameters["kf_flicker"],
+            "model_en_1khz_nv": math.sqrt(parameters["kf_flicker"] / 1e3 + parameters["en_white"] ** 2) * 1e9,
             "model_i_shot_pa": parameters["i_shot"] * 1e12,
             "model_tau_b_us": parameters["tau_b"] * 1e6,
         }

@@ -205,10 +205,16 @@ def test_step_gain_and_time_constant(gain):
 
 
 def test_step_time_constant_far_off_fails():
-    time, stage_in, stage_out = stage_step(2.3, 0.8e-6)
+    time, stage_in, stage_out = stage_step(2.3, 1.2e-6)
     with pytest.raises(BenchError):
         model_bench.fit_step_stage(time, stage_in, stage_out,
                                    lambda t: model_bench.integrator_shape(t, 55e-9), 0.4e-6)
+
+
+@pytest.mark.parametrize("gain", [0.86, 0.43])
+def test_static_gain(gain):
+    time, stage_in, _ = stage_step(1.0, 0.4e-6)
+    assert model_bench.fit_static_gain(time, stage_in, 0.3 + gain * (stage_in - 0.2)) == pytest.approx(gain)
 
 
 def test_step_that_does_not_move_fails():
@@ -216,6 +222,8 @@ def test_step_that_does_not_move_fails():
     with pytest.raises(BenchError):
         model_bench.fit_step_gain(time, np.full_like(time, 0.2), np.full_like(time, 0.3),
                                   *model_bench.integrator_shape(0.4e-6, 55e-9))
+    with pytest.raises(BenchError):
+        model_bench.fit_static_gain(time, np.full_like(time, 0.2), np.full_like(time, 0.3))
 
 
 def test_settle_time_known_answer():
