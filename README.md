@@ -52,10 +52,11 @@ The figures given for them are what the void runs printed. A range is the spread
 | linearity_mismatch (10 samples) | at most 2 % | 0.92 to 1.20 | | | | met |
 | logic_bench | 0 failures | 0 | | | | met |
 | logic_reset | 0 unknown outputs | 0 | | | | met |
-| model_agreement | at most 5 % | | | | | not built |
+| model_agreement (model, see below) | at most 5 % | 1.22 | 1.27 | 1.52 | 1.24 | met |
 | logic_setup_slack, logic_hold_slack, logic_routing | no negative slack, no violation | | | | | not built |
 | enc_stretch (stretch) | at most 150 e- | 201.4 | 177.3 | 239.3 | 198.8 | missed, gates nothing |
 | pd_current at 85 C (stretch) | at most 1 uA | 3.90 | 1.16 | 11.3 | 1.16 | missed, gates nothing |
+| model_gain (own row, model, see below) | 60 to 140 mV/fC | 102.5 | 100.5 | 103.6 | 97.0 | met |
 | reset_decay (own row) | 5 to 20 us | 12.0 | 16.0 | 8.0 | 16.2 | met |
 | reset_decay_mismatch (own row) | 5 to 20 us | 10.8 to 12.8 | | | | met |
 | reset_decay_mismatch_corners (own row) | 5 to 20 us | | 13.7 to 28.6, one above 30 | 7.35 to 16.1 | | missed at slow_cold (pending) |
@@ -107,6 +108,104 @@ power-down current at 85 C is leakage. Both stretch rows are printed and
 gate nothing. Every open item is listed in signoff/pending, and the runs at
 the crossings of the specified ranges are recorded in doc/crossings.rst.
 
+## Channel model
+
+The Verilog-A module `decayshaper_model` in model/decayshaper.va describes
+the channel by its equations. OpenVAF compiles it into
+build/model/decayshaper.osdi (`make model`), which ngspice loads with
+`pre_osdi`. Its ports are `in`, `out`, `pd`, `srst`, `bias` and `vss`, and
+every parameter defaults to the typical corner of the model bench.
+
+The CSA is an inverting amplifier of gain a0 with one pole (tau_a), which
+senses the input against its rest level vin_dc. Cf connects the input to the
+CSA output, and the continuous reset is the conductance Cf/tau_f across it.
+A charge Q on the input, with the bench's detector capacitance and the
+amplifier's own input capacitance cin, therefore gives a step of Q/Cf whose
+rise slows with the detector and which decays with tau_f. The differentiator
+is an amplifier with Cd into its summing node and Cfb in parallel with an
+rppd resistor, not a gm-C stage. The model writes it as the state equations
+of k_d s tau_d / (1 + s tau_d + s² tau_d tau_dp), where tau_dp is the
+amplifier's own response. Each gm-C integrator is C dV/dt = Gm (k u - V),
+with the two mirror poles of its transconductor, which gives
+k / (1 + s tau (1 + s tau_p)²). The follower scales by k_fol and adds the
+output baseline vout_base.
+
+The noise sources sit at the CSA input. The amplifier carries a series white
+voltage noise (en_white) and a series flicker noise (kf_flicker/f in V²/Hz),
+and the input carries a parallel shot noise 2qI of i_shot, which stands for
+the reset device and the gate leakage. ngspice runs .noise on the compiled
+model, and the model bench prints the model's ENC from it.
+
+Wake-up is written as continuous dynamics driven by PD. A bias state b
+relaxes towards 1 - pd_level with the reference's start-up time constant
+tau_b, where pd_level is a tanh step of V(pd) at vdd/2, 20 mV wide. The CSA's
+gain scales with b, every time constant of the integrators scales with 1/b
+above a floor of 1%, and the output baseline scales with b. V(bias, vss)
+equals b. While SRST is high the CSA is closed through the SRST resistance
+(g_srst, the 48 kohm line) and the differentiator is held at rest. A charge
+q_srst that SRST may inject on release (zero by default) recovers through
+the reset decay.
+
+### Parameters
+
+Every parameter below is extracted at the corner by the command bench
+`model` (scripts/model_bench.py). It simulates the blocks through
+signoff's netlist, writes a model card, and runs the compiled model and the
+transistor channel on the same 1 fC pulse as benches/pulse.sp. The
+parameters vdd, level_width, g_srst, q_srst, tau_hold and b_floor are set by
+hand.
+
+| Parameter | Description | Source |
+|---|---|---|
+| vin_dc, vout_base | rest levels of IN and OUT | operating point of the channel |
+| cf, tau_f, cin | feedback capacitance, reset decay, input capacitance | node equation at IN, fitted to the channel's AC response from 1 kHz to 3 MHz |
+| a0, tau_a | open-loop gain and pole of the CSA | V(csa_out)/V(IN) in the same run, gain at 1 to 3 kHz, GBW at 30 kHz to 1 MHz |
+| tau_dp, tau_1p, tau_2p | inner response of each shaper stage | AC of each stage's input and output nodes, 10 kHz to 1.5 MHz |
+| k_d, tau_d, k_1, tau_1, k_2, tau_2 | gain and time constant of each shaper stage | the same nodes in a 1 fC transient of the channel, fitted in time |
+| k_fol | follower gain | the same transient |
+| en_white, kf_flicker, i_shot | noise at the CSA input | input-referred current noise at IN with 5 pF, from 1 kHz to 10 MHz |
+| tau_b | reference start-up | 1% settling of ISH after PD falls, divided by ln 100, bias block with its loads |
+
+The gains and time constants of the shaper stages are fitted to the 1 fC
+step, because the shaper is not linear at that amplitude. At typical the
+step gives the second integrator 0.425 us where the AC gives 0.400 us, and
+an earlier form of this bench that used the AC values read 5.3% high. The
+AC values are printed beside the fitted ones (model_k_d_ac and the like).
+The model itself is linear, so it holds at 1 fC and reads a few percent
+high for small charges.
+
+### Agreement
+
+The table gives the model bench at the four corners, made on the schematic
+by `signoff sim signoff/decayshaper.toml model --corner
+typical,slow_cold,fast_hot,slow_hot -j 2` on this commit. The bench takes
+about 30 s per corner.
+
+| Figure | typical | slow_cold | fast_hot | slow_hot |
+|---|---|---|---|---|
+| peak error against the transistors (%) | 1.22 | 1.27 | 1.52 | 1.24 |
+| model gain (mV/fC) | 102.5 | 100.5 | 103.6 | 97.0 |
+| transistor gain (mV/fC) | 101.3 | 99.3 | 102.0 | 95.8 |
+| model peak time (us) | 0.951 | 1.035 | 0.860 | 1.092 |
+| transistor peak time (us) | 0.981 | 1.069 | 0.883 | 1.133 |
+| Cf (fF) | 230.1 | 253.1 | 206.9 | 252.9 |
+| tau_f (us) | 11.4 | 15.2 | 7.6 | 15.6 |
+| series white noise (nV/√Hz) | 1.37 | 1.30 | 1.46 | 1.60 |
+| series noise at 1 kHz (nV/√Hz) | 53.4 | 49.2 | 59.9 | 63.5 |
+| i_shot (nA) | 1.89 | 1.10 | 4.23 | 1.60 |
+| tau_b (us) | 0.276 | 0.289 | 0.268 | 0.298 |
+| model ENC (e-) | 180 | 158 | 217 | 200 |
+
+The model peaks 23 to 41 ns before the transistors. Its ENC counts the
+CSA's input noise through the model's own shaping, and lies within 23 e- of
+the noise bench's ENC in the results table at every corner.
+
+The planted fault feedback_cap_halved draws Cf at half its area in
+circuits/csa.spice, and model_gain must catch it. On a patched copy the
+model bench read 176.9, 172.9, 181.2 and 206.0 mV/fC at typical, slow_cold,
+fast_hot and slow_hot, with the model within 1.8 to 2.9% of the
+transistors, so model_gain fails at every corner.
+
 ## Operating conditions
 
 The channel is specified at 1.08 to 1.32 V on VDD and DVDD (at the same
@@ -151,7 +250,7 @@ make channel        # the whole channel at typical, with its plot in doc/plots/
 bash .ci/run        # installs what is missing and runs make test
 ```
 
-`make test` runs the unit tests of the measurement scripts, draws the CSA
+`make test` runs the unit tests of the measurement scripts, builds the model, draws the CSA
 core (`make layout`), then runs `signoff run` whole on each configuration in
 signoff/ and prints the pending list. A single bench runs at one corner with
 `make pulse CORNER=slow_cold` (also noise, loop, startup and channel), and a
@@ -167,6 +266,7 @@ corners of crossings/decayshaper_crossings.toml, outside CI.
 | circuits/ | one SPICE subcircuit per block, the CSA core, decayshaper_analog and the channel top |
 | layout/ | the gdstk script that draws the CSA core |
 | crossings/ | the crossing corners, run by make crossings and not by CI |
+| model/ | the Verilog-A model of the channel |
 | rtl/ | the wake-up sequencer |
 | tb/ | the sequencer's self-checking testbench and its channel stand-in |
 | benches/ | ngspice decks that signoff runs |
