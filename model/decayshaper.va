@@ -37,17 +37,17 @@ module decayshaper_model(in, out, pd, srst, bias, vss);
     parameter real q_srst      = 0;
 
     // differentiator, an amplifier with Cd into its summing node and Cfb || Rf
-    parameter real k_d         = -17.29;
+    parameter real k_d         = -17.31;
     parameter real tau_d       = 0.3431e-6   from (0:inf);
     parameter real tau_dp      = 64.78e-9    from [0:inf);
     parameter real tau_hold    = 10e-9       from (0:inf);
 
     // gm-C integrators
-    parameter real k_1         = 2.273;
-    parameter real tau_1       = 0.4013e-6   from (0:inf);
+    parameter real k_1         = 2.271;
+    parameter real tau_1       = 0.4014e-6   from (0:inf);
     parameter real tau_1p      = 54.91e-9    from [0:inf);
     parameter real k_2         = -2.271;
-    parameter real tau_2       = 0.4248e-6   from (0:inf);
+    parameter real tau_2       = 0.4249e-6   from (0:inf);
     parameter real tau_2p      = 56.75e-9    from [0:inf);
 
     // follower

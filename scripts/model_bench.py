@@ -455,8 +455,10 @@ BLOCKS_CONTROL = """\
 * rest levels
 op
 let in_dc = v(in)
+let csa_dc = v(xdut.csa_out)
 let out_dc = v(out)
 echo "in_dc $&in_dc" > levels.txt
+echo "csa_dc $&csa_dc" >> levels.txt
 echo "out_dc $&out_dc" >> levels.txt
 
 * noise at the CSA input
@@ -480,15 +482,6 @@ let int2_im = imag(v(xdut.shaper_out))
 let out_re = real(v(out))
 let out_im = imag(v(out))
 wrdata blocks_ac.txt in_re in_im csa_re csa_im diff_re diff_im int1_re int1_im int2_re int2_im out_re out_im
-
-* step of the shaper, 1 fC on the CSA
-tran 2n 3.6u
-let csa = v(xdut.csa_out)
-let diff = v(xdut.xshaper.diff)
-let int1 = v(xdut.xshaper.int1)
-let int2 = v(xdut.shaper_out)
-let out = v(out)
-wrdata blocks_step.txt csa diff int1 int2 out
 """
 
 PULSE_CONTROL = """\
@@ -532,6 +525,62 @@ save i(vmsh)
 tran 5n {T_BIAS_END:g} 0 10n
 let ish = i(vmsh)
 wrdata bias_start.txt ish
+.endc
+
+.end
+"""
+
+
+def step_source(rest, height, tau_f):
+    """PWL of the CSA output for the charge: a ramp over the charge's width, then the reset decay."""
+    points = [(0.0, rest), (T_CHARGE, rest)]
+    for index in range(1, 41):
+        time = T_CHARGE + WIDTH + index * 0.1e-6 - 0.1e-6
+        points.append((time, rest + height * math.exp(-(time - T_CHARGE - WIDTH) / tau_f)))
+    return "pwl(" + " ".join(f"{time:.9g} {value:.9g}" for time, value in points) + ")"
+
+
+def shaper_deck(title, header, netlist, pdk, source):
+    return f"""{title}
+.include {header}
+.include {netlist}
+.include {pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* supply and control pins through kit buffers
+vsupply  vdd  0 {{vdd}}
+vlow     low  0 0
+xbuf_pd  pd   low vdd 0 sg13g2_buf_1
+xbuf_sr  srst low vdd 0 sg13g2_buf_1
+
+* shaper and follower on their own reference, stepped as the CSA output
+vstep     csa_out 0 {source}
+xbias     pd icsan icsap irst ish isf vref vdd 0 bias
+xshaper   csa_out shaper_out srst ish vref vdd 0 shaper
+xfollower shaper_out out isf vdd 0 follower
+cload     out 0 {CLOAD:g}
+
+* wire loads as in the channel
+xw_shaper_out shaper_out 0 cparasitic c=10f
+xw_vref       vref       0 cparasitic c=15f
+xw_ish        ish        0 cparasitic c=10f
+xw_isf        isf        0 cparasitic c=10f
+
+* stand-in loads of the CSA's bias inputs
+vrstsrc rsts  0     0.6
+xlcsan  icsan icsan 0    0    sg13_lv_nmos w=3u  l=1u
+xlcsap  icsap icsap vdd  vdd  sg13_lv_pmos w=20u l=2u
+xlrst   irst  irst  rsts 0    sg13_lv_nmos w=1u  l=1u
+
+.control
+set wr_singlescale
+set wr_vecnames
+save csa_out xshaper.diff xshaper.int1 shaper_out out
+tran 2n 3.6u
+let csa = v(csa_out)
+let diff = v(xshaper.diff)
+let int1 = v(xshaper.int1)
+let int2 = v(shaper_out)
+wrdata shaper_step.txt csa diff int1 int2 v(out)
 .endc
 
 .end
@@ -602,8 +651,13 @@ def run_ngspice(folder, deck, outputs):
 # Bench
 # ------------------------------------------------------------------------------
 
-def extract(folder, vdd):
-    levels = read_levels(folder / "levels.txt", ["in_dc", "out_dc"])
+def extract_blocks(folder, vdd):
+    """Parameters from the channel's operating point, AC and noise, and the bias start-up.
+
+    The shaper's gains and time constants are the AC ones here, and
+    extract_step replaces them.
+    """
+    levels = read_levels(folder / "levels.txt", ["in_dc", "csa_dc", "out_dc"])
     names = ["in", "csa", "diff", "int1", "int2", "out"]
     table = read_table(folder / "blocks_ac.txt",
                        ["frequency"] + [f"{name}_{part}" for name in names for part in ("re", "im")])
@@ -620,18 +674,6 @@ def extract(folder, vdd):
     k_2, tau_2, tau_2p = fit_integrator(freq[chosen], node["int2"][chosen] / node["int1"][chosen])
     chosen = band(freq, FOLLOWER_BAND)
     k_fol = float(np.mean((node["out"][chosen] / node["int2"][chosen]).real))
-    small_signal = {"k_d": k_d, "k_1": k_1, "k_2": k_2, "k_fol": k_fol,
-                    "tau_d": tau_d, "tau_1": tau_1, "tau_2": tau_2}
-
-    # effective gains and time constants for the 1 fC step
-    step = read_table(folder / "blocks_step.txt", ["time", "csa", "diff", "int1", "int2", "out"], least_rows=10)
-    k_d, tau_d = fit_step_stage(step["time"], step["csa"], step["diff"],
-                                lambda tau: ([0, tau], [1, tau, tau * tau_dp]), tau_d)
-    k_1, tau_1 = fit_step_stage(step["time"], step["diff"], step["int1"],
-                                lambda tau: integrator_shape(tau, tau_1p), tau_1)
-    k_2, tau_2 = fit_step_stage(step["time"], step["int1"], step["int2"],
-                                lambda tau: integrator_shape(tau, tau_2p), tau_2)
-    k_fol = fit_static_gain(step["time"], step["int2"], step["out"])
 
     spectrum = read_table(folder / "blocks_noise.txt", ["frequency", "inoise_spectrum"])
     chosen = band(spectrum["frequency"], NOISE_BAND)
@@ -655,7 +697,28 @@ def extract(folder, vdd):
         "k_fol": k_fol, "vout_base": levels["out_dc"], "tau_b": settle / math.log(1 / SETTLE_SHARE),
     }
     parameters.update(noise)
-    return parameters, small_signal
+
+    # the CSA's step for the charge, which drives the shaper's own run
+    csa_step = {"rest": levels["csa_dc"], "height": CHARGE / feedback["cf"], "tau_f": feedback["tau_f"]}
+    return parameters, csa_step
+
+
+def extract_step(folder, parameters):
+    """Gains and time constants of the shaper stages for the CSA's 1 fC step."""
+    step = read_table(folder / "shaper_step.txt", ["time", "csa", "diff", "int1", "int2", "v(out)"], least_rows=10)
+    tau_dp, tau_1p, tau_2p = parameters["tau_dp"], parameters["tau_1p"], parameters["tau_2p"]
+    fitted = dict(parameters)
+    fitted["k_d"], fitted["tau_d"] = fit_step_stage(
+        step["time"], step["csa"], step["diff"],
+        lambda tau: ([0, tau], [1, tau, tau * tau_dp]), parameters["tau_d"])
+    fitted["k_1"], fitted["tau_1"] = fit_step_stage(
+        step["time"], step["diff"], step["int1"],
+        lambda tau: integrator_shape(tau, tau_1p), parameters["tau_1"])
+    fitted["k_2"], fitted["tau_2"] = fit_step_stage(
+        step["time"], step["int1"], step["int2"],
+        lambda tau: integrator_shape(tau, tau_2p), parameters["tau_2"])
+    fitted["k_fol"] = fit_static_gain(step["time"], step["int2"], step["v(out)"])
+    return fitted
 
 
 def main():
@@ -682,11 +745,15 @@ def main():
         # block runs
         (folder / "blocks.sp").write_text(channel_deck(
             f"model bench blocks, {corner}", header, netlist, root, pdk, BLOCKS_CONTROL))
-        run_ngspice(folder, "blocks.sp", ["levels.txt", "blocks_ac.txt", "blocks_noise.txt", "blocks_step.txt"])
+        run_ngspice(folder, "blocks.sp", ["levels.txt", "blocks_ac.txt", "blocks_noise.txt"])
         (folder / "bias_start.sp").write_text(bias_deck(
             f"model bench reference start-up, {corner}", header, netlist, pdk))
         run_ngspice(folder, "bias_start.sp", ["bias_start.txt"])
-        parameters, small_signal = extract(folder, vdd)
+        small_signal, csa_step = extract_blocks(folder, vdd)
+        (folder / "shaper_step.sp").write_text(shaper_deck(
+            f"model bench shaper step, {corner}", header, netlist, pdk, step_source(**csa_step)))
+        run_ngspice(folder, "shaper_step.sp", ["shaper_step.txt"])
+        parameters = extract_step(folder, small_signal)
         (folder / "model_card.lib").write_text(model_card(parameters))
 
         # transistors and model on the same charge

@@ -315,3 +315,16 @@ def test_model_card_with_missing_or_bad_value_fails():
     parameters["cf"] = float("nan")
     with pytest.raises(BenchError):
         model_bench.model_card(parameters)
+
+
+def test_step_source_rises_then_decays():
+    text = model_bench.step_source(0.78, 4.35e-3, 2e-6)
+    assert text.startswith("pwl(") and text.endswith(")")
+    words = [float(word) for word in text[4:-1].split()]
+    points = list(zip(words[::2], words[1::2]))
+    assert points[0] == (0.0, 0.78)
+    assert points[1] == (1e-6, 0.78)
+    assert points[2] == pytest.approx((1.02e-6, 0.78435))
+    value = np.interp(3.02e-6, [p[0] for p in points], [p[1] for p in points])
+    assert value - 0.78 == pytest.approx(4.35e-3 / math.e, rel=1e-4)
+    assert all(later[0] > earlier[0] for earlier, later in zip(points, points[1:]))

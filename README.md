@@ -52,11 +52,11 @@ The figures given for them are what the void runs printed. A range is the spread
 | linearity_mismatch (10 samples) | at most 2 % | 0.92 to 1.20 | | | | met |
 | logic_bench | 0 failures | 0 | | | | met |
 | logic_reset | 0 unknown outputs | 0 | | | | met |
-| model_agreement (model, see below) | at most 5 % | 1.22 | 1.27 | 1.52 | 1.24 | met |
+| model_agreement (model, see below) | at most 5 % | 1.26 | 1.18 | 1.40 | 1.37 | met |
 | logic_setup_slack, logic_hold_slack, logic_routing | no negative slack, no violation | | | | | not built |
 | enc_stretch (stretch) | at most 150 e- | 201.4 | 177.3 | 239.3 | 198.8 | missed, gates nothing |
 | pd_current at 85 C (stretch) | at most 1 uA | 3.90 | 1.16 | 11.3 | 1.16 | missed, gates nothing |
-| model_gain (own row, model, see below) | 60 to 140 mV/fC | 102.5 | 100.5 | 103.6 | 97.0 | met |
+| model_gain (own row, model, see below) | 60 to 140 mV/fC | 102.5 | 100.4 | 103.5 | 97.1 | met |
 | reset_decay (own row) | 5 to 20 us | 12.0 | 16.0 | 8.0 | 16.2 | met |
 | reset_decay_mismatch (own row) | 5 to 20 us | 10.8 to 12.8 | | | | met |
 | reset_decay_mismatch_corners (own row) | 5 to 20 us | | 13.7 to 28.6, one above 30 | 7.35 to 16.1 | | missed at slow_cold (pending) |
@@ -151,7 +151,10 @@ the reset decay.
 Every parameter below is extracted at the corner by the command bench
 `model` (scripts/model_bench.py). It simulates the blocks through
 signoff's netlist, writes a model card, and runs the compiled model and the
-transistor channel on the same 1 fC pulse as benches/pulse.sp. The
+transistor channel on the same 1 fC pulse as benches/pulse.sp. The blocks
+are simulated in three runs: the channel at rest (operating point, AC and
+.noise), the reference alone with stand-in loads, and the shaper and
+follower on their own reference, driven by the CSA's step for 1 fC. The
 parameters vdd, level_width, g_srst, q_srst, tau_hold and b_floor are set by
 hand.
 
@@ -161,15 +164,16 @@ hand.
 | cf, tau_f, cin | feedback capacitance, reset decay, input capacitance | node equation at IN, fitted to the channel's AC response from 1 kHz to 3 MHz |
 | a0, tau_a | open-loop gain and pole of the CSA | V(csa_out)/V(IN) in the same run, gain at 1 to 3 kHz, GBW at 30 kHz to 1 MHz |
 | tau_dp, tau_1p, tau_2p | inner response of each shaper stage | AC of each stage's input and output nodes, 10 kHz to 1.5 MHz |
-| k_d, tau_d, k_1, tau_1, k_2, tau_2 | gain and time constant of each shaper stage | the same nodes in a 1 fC transient of the channel, fitted in time |
-| k_fol | follower gain | the same transient |
+| k_d, tau_d, k_1, tau_1, k_2, tau_2 | gain and time constant of each shaper stage | each stage's input and output in the shaper's run, fitted in time, on a step of Q/Cf that rises over 20 ns and decays with tau_f |
+| k_fol | follower gain | the shaper's run |
 | en_white, kf_flicker, i_shot | noise at the CSA input | input-referred current noise at IN with 5 pF, from 1 kHz to 10 MHz |
 | tau_b | reference start-up | 1% settling of ISH after PD falls, divided by ln 100, bias block with its loads |
 
-The gains and time constants of the shaper stages are fitted to the 1 fC
-step, because the shaper is not linear at that amplitude. At typical the
-step gives the second integrator 0.425 us where the AC gives 0.400 us, and
-an earlier form of this bench that used the AC values read 5.3% high. The
+The gains and time constants of the shaper stages are fitted to the CSA's
+step for 1 fC, because the shaper is not linear at that amplitude. At
+typical the step gives the second integrator 0.425 us where the AC gives
+0.400 us, and an earlier form of this bench that used the AC values read
+5.3% high. The
 AC values are printed beside the fitted ones (model_k_d_ac and the like).
 The model itself is linear, so it holds at 1 fC and reads a few percent
 high for small charges.
@@ -179,14 +183,14 @@ high for small charges.
 The table gives the model bench at the four corners, made on the schematic
 by `signoff sim signoff/decayshaper.toml model --corner
 typical,slow_cold,fast_hot,slow_hot -j 2` on this commit. The bench takes
-about 30 s per corner.
+under a minute per corner.
 
 | Figure | typical | slow_cold | fast_hot | slow_hot |
 |---|---|---|---|---|
-| peak error against the transistors (%) | 1.22 | 1.27 | 1.52 | 1.24 |
-| model gain (mV/fC) | 102.5 | 100.5 | 103.6 | 97.0 |
+| peak error against the transistors (%) | 1.26 | 1.18 | 1.40 | 1.37 |
+| model gain (mV/fC) | 102.5 | 100.4 | 103.5 | 97.1 |
 | transistor gain (mV/fC) | 101.3 | 99.3 | 102.0 | 95.8 |
-| model peak time (us) | 0.951 | 1.035 | 0.860 | 1.092 |
+| model peak time (us) | 0.951 | 1.033 | 0.858 | 1.092 |
 | transistor peak time (us) | 0.981 | 1.069 | 0.883 | 1.133 |
 | Cf (fF) | 230.1 | 253.1 | 206.9 | 252.9 |
 | tau_f (us) | 11.4 | 15.2 | 7.6 | 15.6 |
@@ -194,17 +198,18 @@ about 30 s per corner.
 | series noise at 1 kHz (nV/√Hz) | 53.4 | 49.2 | 59.9 | 63.5 |
 | i_shot (nA) | 1.89 | 1.10 | 4.23 | 1.60 |
 | tau_b (us) | 0.276 | 0.289 | 0.268 | 0.298 |
-| model ENC (e-) | 180 | 158 | 217 | 200 |
+| model ENC (e-) | 180 | 158 | 216 | 200 |
 
-The model peaks 23 to 41 ns before the transistors. Its ENC counts the
+The model peaks 25 to 41 ns before the transistors. Its ENC counts the
 CSA's input noise through the model's own shaping, and lies within 23 e- of
 the noise bench's ENC in the results table at every corner.
 
 The planted fault feedback_cap_halved draws Cf at half its area in
 circuits/csa.spice, and model_gain must catch it. On a patched copy the
-model bench read 176.9, 172.9, 181.2 and 206.0 mV/fC at typical, slow_cold,
-fast_hot and slow_hot, with the model within 1.8 to 2.9% of the
-transistors, so model_gain fails at every corner.
+model bench read 176.4, 171.8, 180.1 and 206.1 mV/fC at typical, slow_cold,
+fast_hot and slow_hot, with the model within 1.2 to 2.2% of the
+transistors, so model_gain fails at every corner. That run was made with
+`signoff sim` on the patched copy, not by signoff's own fault check.
 
 ## Operating conditions
 
