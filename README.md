@@ -241,7 +241,7 @@ VSS. SRST high holds the CSA and the differentiator in reset.
 ## Set-up and use
 
 The project needs the tools of the `chip` machine image: ngspice 45 with
-OSDI and d_cosim, Icarus Verilog, Magic, netgen and KLayout, Python 3 with
+OSDI and d_cosim, OpenVAF, Icarus Verilog, Magic, netgen and KLayout, Python 3 with
 NumPy and gdstk (from PyPI, installed by `make setup`), the IHP SG13G2 kit
 under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line
 that `signoff` prints is its verdict, and only `SIGNOFF PASS` is signed off.
@@ -258,8 +258,9 @@ bash .ci/run        # installs what is missing and runs make test
 `make test` runs the unit tests of the measurement scripts, builds the model, draws the CSA
 core (`make layout`), then runs `signoff run` whole on each configuration in
 signoff/ and prints the pending list. A single bench runs at one corner with
-`make pulse CORNER=slow_cold` (also noise, loop, startup and channel), and a
-design bench with `signoff sim signoff/decayshaper.toml csa_design --corner
+`make pulse CORNER=slow_cold` (also noise, loop, startup and channel), the
+model bench with `signoff sim signoff/decayshaper.toml model --corner
+typical`, and a design bench with `signoff sim signoff/decayshaper.toml csa_design --corner
 typical`. `make tables` writes the gm/ID and buffer delay tables to
 build/tables. `make crossings` runs the blocks' benches at the crossing
 corners of crossings/decayshaper_crossings.toml, outside CI.
