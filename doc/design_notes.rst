@@ -104,6 +104,20 @@ as they stand are those of the README.
    slow_cold and slow_hot). The channel and core benches give every node
    1e15 ohm to ground.
 
+1.16 Fold booster latched in an awake operating point
+   Awake from the operating point, the CSA has a second DC solution with
+   the fold booster's output (CG) near 0.08 V, the cascode off, FOLD at
+   0.5 V and the CSA output at VDD. Gmin stepping reaches it for the channel
+   bench's awake reference at slow_hot and for the core bench at slow_cold.
+   A .nodeset of CG, the CSA output, IN and FOLD at their rest values kept
+   the latched solution (channel, slow_hot). Skipping gmin stepping
+   (.option gminsteps=0) found the rest state at slow_hot (wake-up baseline
+   0.67 mV) but left slow_cold to a short transient operating point
+   (2.49 mV), and did not help the core bench. Neither is kept. A woken
+   channel never lands there at any corner, and after 100 fC the gain is
+   still moving back at 150 us at every corner (recovery). A floor on CG, so that the latched solution no
+   longer exists, is the fix still to be drawn.
+
 2. Shaper
 =========
 
@@ -368,3 +382,35 @@ as they stand are those of the README.
    so an empty report alone cannot tell a clean route from a report never
    written. The flow script requires the report and the route step's
    metrics, and their counts must agree.
+
+7. Model
+========
+
+7.1 First-order stage fits read high
+   Each integrator is third order, because the mirror poles of its
+   transconductors sit inside the Gm_fb loop, and the differentiator's
+   amplifier adds a second-order response. First-order fits put the model's
+   peak 16.5% high. The differentiator now has a second-order denominator
+   and each integrator k/(1 + s tau (1 + s tau_p)^2).
+
+7.2 AC gains read high at 1 fC
+   Stage gains taken from AC put the model 5.3% high at typical, because
+   the shaper is not linear at 1 fC. A tanh compression fitted to one
+   integrator's DC sweep mended typical but left slow_hot 6.8% low, where
+   the integrator's transfer is asymmetric. Each stage's gain and time
+   constant is now fitted in time to the shaper's own run at the CSA's 1 fC
+   step, with the inner poles kept from AC.
+
+7.3 Single-pole fit of the CSA amplifier
+   The CSA amplifier's gain bumps near 10 kHz and its phase lifts again at
+   1 to 3 MHz, so one pole fitted from 1 kHz to 3 MHz gave a wrong a0. a0 is
+   taken at 1 to 3 kHz and the gain-bandwidth at 30 kHz to 1 MHz.
+
+7.4 Fault copy beyond the search range
+   With Cf halved the step's time constant at slow_hot ran past the fit's
+   search limit of 1.4 times the AC value, and the bench stopped, which is
+   no catch. The search spans 0.5 to 2 times the AC value.
+
+7.5 Noise run emptied by a save
+   A save line ahead of .noise left the noise plot empty. The model bench
+   runs .noise before any save.

@@ -18,6 +18,14 @@ import tomllib
 from pathlib import Path
 
 
+# Benches whose figure is not a simulation of the netlist that signoff names
+SOURCES = {
+    "model": "model, parameters from the schematic",
+    "logic": "RTL and model",
+    "flow": "routed layout",
+}
+
+
 class TableError(ValueError):
     pass
 
@@ -47,7 +55,8 @@ def read_rows(config):
             limit = f"at most {high:g}"
         else:
             raise TableError(f"row {spec['name']} has no limit")
-        rows.append((spec["name"], spec.get("about", ""), spec.get("unit", ""), limit, bool(spec.get("stretch"))))
+        rows.append((spec["name"], spec.get("about", ""), spec.get("unit", ""), limit, bool(spec.get("stretch")),
+                     SOURCES.get(spec["figure"].split(".")[0])))
     return rows
 
 
@@ -71,8 +80,6 @@ def read_values(path):
             if not math.isfinite(value):
                 raise TableError(f"{path}: {record['row']} is not finite")
             values.setdefault(record["row"], []).append((record["where"], value, record["netlist"]))
-    if not values:
-        raise TableError(f"{path} holds no figure")
     return values
 
 
@@ -92,14 +99,14 @@ def number(value):
 
 def table(rows, values):
     lines = [["Characteristic", "Row", "Min", "Typ", "Max", "Unit", "Limit", "From"]]
-    for name, about, unit, limit, stretch in rows:
+    for name, about, unit, limit, stretch, source in rows:
         figures = values.get(name)
         label = name + (" (stretch)" if stretch else "")
         if not figures:
             lines.append([about, label, "", "", "", unit, limit, "not measured"])
             continue
         least, typical, greatest, netlists = summary(figures)
-        lines.append([about, label, number(least), number(typical), number(greatest), unit, limit, ", ".join(netlists)])
+        lines.append([about, label, number(least), number(typical), number(greatest), unit, limit, source or ", ".join(netlists)])
     widths = [max(len(line[column]) for line in lines) for column in range(len(lines[0]))]
     rule = "+" + "+".join("-" * (width + 2) for width in widths) + "+"
     text = [rule]

@@ -22,6 +22,7 @@ def test_rows_in_order_with_limits():
     assert rows[0][3] == "60 to 140"
     assert rows[1][3] == "at most 150" and rows[1][4]
     assert rows[2][3] == "at least 5"
+    assert rows[0][5] is None
 
 
 def test_least_typical_greatest():
@@ -75,3 +76,10 @@ def test_missing_include_fails(tmp_path):
 
 def test_main_fails_on_missing_config(tmp_path):
     assert main(["datasheet_table.py", str(tmp_path / "none.toml"), str(VALUES)]) == 1
+
+
+def test_header_only_is_not_measured(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n")
+    text = table(read_rows(CONFIG), read_values(path))
+    assert text.count("not measured") == 3
