@@ -190,28 +190,22 @@ let margins[2] = integrator1_margin_deg
 let margins[3] = integrator2_margin_deg
 let margins[4] = buffer_margin_deg
 let shaper_margin_deg = minimum(margins)
-let found = 0
 if differentiator_margin_deg lt 1e8
   print differentiator_margin_deg
-  let found = found + 1
 end
 if srst_shaper_margin_deg lt 1e8
   print srst_shaper_margin_deg
-  let found = found + 1
 end
 if integrator1_margin_deg lt 1e8
   print integrator1_margin_deg
-  let found = found + 1
 end
 if integrator2_margin_deg lt 1e8
   print integrator2_margin_deg
-  let found = found + 1
 end
 if buffer_margin_deg lt 1e8
   print buffer_margin_deg
-  let found = found + 1
 end
-if found eq 5
+if vecmax(margins) lt 1e8
   print shaper_margin_deg
 end
 .endc

@@ -17,6 +17,9 @@ import sys
 import tomllib
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from rst_table import grid  # noqa: E402
+
 
 # Benches whose figure is not a simulation of the netlist that signoff names
 SOURCES = {
@@ -107,13 +110,7 @@ def table(rows, values):
             continue
         least, typical, greatest, netlists = summary(figures)
         lines.append([about, label, number(least), number(typical), number(greatest), unit, limit, source or ", ".join(netlists)])
-    widths = [max(len(line[column]) for line in lines) for column in range(len(lines[0]))]
-    rule = "+" + "+".join("-" * (width + 2) for width in widths) + "+"
-    text = [rule]
-    for index, line in enumerate(lines):
-        text.append("| " + " | ".join(cell.ljust(width) for cell, width in zip(line, widths)) + " |")
-        text.append(rule.replace("-", "=") if index == 0 else rule)
-    return "\n".join(text)
+    return grid(lines)
 
 
 def main(argv):

@@ -12,16 +12,15 @@ Prints an RST table of electrons per group and the total.
 """
 
 import math
-import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from noise_figures import ELECTRONS_PER_FC, NoiseDataError, read_signal, read_totals  # noqa: E402
+from noise_figures import ELECTRONS_PER_FC, NoiseDataError, read_lines, read_signal, read_totals  # noqa: E402
+from rst_table import grid  # noqa: E402
 
 GROUPS = ("input_white", "input_flicker", "parallel", "csa_other", "shaper", "reference", "follower", "other")
 GATE_PARTS = ("igs", "igd", "igig")
-LINE = re.compile(r"^\s*onoise_total_(\S.*?)\s*=\s*(\S+)\s*$")
 
 
 def input_devices(cells):
@@ -46,14 +45,12 @@ def input_devices(cells):
 
 
 def read_parts(path):
-    """{device: {part: rms}} with duplicate part names summed in power."""
-    parts = {}
-    for line in Path(path).read_text().split("\n"):
-        match = LINE.match(line)
-        if not match:
-            continue
-        parts.setdefault(match[1], []).append(float(match[2]))
-    return {name: math.sqrt(sum(value ** 2 for value in values)) for name, values in parts.items()}
+    """{device or part: rms} with duplicate part names summed in power."""
+    power = {}
+    for name, value in read_lines(path):
+        if name is not None:
+            power[name] = power.get(name, 0.0) + value ** 2
+    return {name: math.sqrt(part) for name, part in power.items()}
 
 
 def group_of(device, inputs):
@@ -107,13 +104,7 @@ def table(runs):
     rows = [["Group", *names]]
     for group in (*GROUPS, "total"):
         rows.append([group.replace("_", " "), *(f"{runs[name][group]:.1f}" for name in names)])
-    widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
-    rule = "+" + "+".join("-" * (width + 2) for width in widths) + "+"
-    lines = [rule]
-    for index, row in enumerate(rows):
-        lines.append("| " + " | ".join(cell.ljust(width) for cell, width in zip(row, widths)) + " |")
-        lines.append(rule.replace("-", "=") if index == 0 else rule)
-    return "\n".join(lines)
+    return grid(rows)
 
 
 def plot(runs, path):

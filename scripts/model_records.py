@@ -15,7 +15,10 @@ import math
 import sys
 from pathlib import Path
 
-ELECTRONS_PER_FC = 1e-15 / 1.602176634e-19
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import pulse_figures  # noqa: E402
+from noise_figures import ELECTRONS_PER_FC  # noqa: E402
+
 FIT_LIMIT_FC = 1.0
 DEVIATION_LIMIT_PCT = 2.0
 MIN_FIT_POINTS = 3
@@ -90,15 +93,11 @@ def read_enc_table(path):
 # ------------------------------------------------------------------------------
 
 def fit_line(points):
-    """Least-squares (slope, offset) of (x, y) points."""
-    count = len(points)
-    mean_x = sum(x for x, _ in points) / count
-    mean_y = sum(y for _, y in points) / count
-    spread = sum((x - mean_x) ** 2 for x, _ in points)
-    if spread == 0:
-        raise RecordDataError("the points of the fit share one charge")
-    slope = sum((x - mean_x) * (y - mean_y) for x, y in points) / spread
-    return slope, mean_y - slope * mean_x
+    """Least-squares (slope, offset) of (x, y) points, as the pulse bench fits them."""
+    try:
+        return pulse_figures.fit_line(points)
+    except pulse_figures.PulseDataError as error:
+        raise RecordDataError(str(error)) from None
 
 
 def linearity(peaks):

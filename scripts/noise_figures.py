@@ -25,12 +25,12 @@ class NoiseDataError(ValueError):
     pass
 
 
-def read_totals(path):
-    """(total, {device: rms}) from the printed noise2 plot."""
+def read_lines(path):
+    """[(name or None for the total, rms)] of every onoise_total line, in order."""
     path = Path(path)
     if not path.is_file():
         raise NoiseDataError(f"{path} is missing")
-    total, parts = None, {}
+    lines = []
     for line in path.read_text().split("\n"):
         match = LINE.match(line)
         if not match:
@@ -41,10 +41,18 @@ def read_totals(path):
             raise NoiseDataError(f"{path}: not a number in {line.strip()!r}") from None
         if not math.isfinite(value) or value < 0:
             raise NoiseDataError(f"{path}: bad value in {line.strip()!r}")
-        if match[1] is None:
+        lines.append((match[1], value))
+    return lines
+
+
+def read_totals(path):
+    """(total, {device: rms}) from the printed noise2 plot."""
+    total, parts = None, {}
+    for name, value in read_lines(path):
+        if name is None:
             total = value
         else:
-            parts[match[1]] = value
+            parts[name] = value
     if total is None or total <= 0:
         raise NoiseDataError(f"{path} holds no positive onoise_total")
     devices = {name: value for name, value in parts.items()

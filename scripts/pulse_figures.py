@@ -42,6 +42,18 @@ def read_peaks(path):
     return points
 
 
+def fit_line(points):
+    """Least-squares (slope, offset) of (x, y) points."""
+    count = len(points)
+    mean_x = sum(x for x, _ in points) / count
+    mean_y = sum(y for _, y in points) / count
+    spread = sum((x - mean_x) ** 2 for x, _ in points)
+    if spread == 0:
+        raise PulseDataError("the points of the fit share one charge")
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in points) / spread
+    return slope, mean_y - slope * mean_x
+
+
 def figures(points):
     """{gain_mv_fc, inl_pct, peak_time_us} of (charge in fC, height in mV, time in us) points."""
     if len(points) < MIN_POINTS:
@@ -49,12 +61,7 @@ def figures(points):
     charges = [point[0] for point in points]
     if len(set(charges)) != len(charges) or min(charges) <= 0:
         raise PulseDataError("charges must be positive and distinct")
-    count = len(points)
-    mean_q = sum(charges) / count
-    mean_v = sum(point[1] for point in points) / count
-    spread = sum((q - mean_q) ** 2 for q in charges)
-    slope = sum((q - mean_q) * (v - mean_v) for q, v, _ in points) / spread
-    offset = mean_v - slope * mean_q
+    slope, offset = fit_line([(q, v) for q, v, _ in points])
     largest = max(points, key=lambda point: point[0])
     if largest[1] <= 0:
         raise PulseDataError(f"the pulse at {largest[0]:g} fC is not positive ({largest[1]:g} mV)")
