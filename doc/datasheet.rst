@@ -33,9 +33,9 @@ The block diagram is shown below.
 
 The differentiator is an amplifier with Cd into its summing node and a
 feedback of Cfb in parallel with 1.66 Mohm of rppd, not a gm-C stage. A
-divided feedback transconductor was tried first and gave about four times
-the noise of a plain resistor, and its output of 220 e- alone used most of
-the noise budget. The rppd resistor tracks the reference's own rppd, so the
+divided feedback transconductor was tried first, and its mirror branches
+made several times the noise of a plain resistor, more than the shaper's
+share of the noise budget allows. The rppd resistor tracks the reference's own rppd, so the
 differentiator's time constant still follows R·C. The two integrators are
 gm-C stages, each a degenerated input transconductor into an NMOS gate
 capacitor with a degenerated unity-feedback transconductor.
@@ -363,9 +363,9 @@ the transistors, because it carries the CSA's noise sources only.
 8 Wake-up
 =========
 
-After PD falls the reference starts within 1.3 to 1.4 us (startup row), the
-sequencer opens SRST 1.925 us after PD falls and raises READY 40 us after
-it. The plot below shows the channel bench at typical (schematic, from the
+After PD falls the reference settles within 1.27 to 1.41 us (startup row of
+section 4), and the sequencer opens SRST 1.925 us after PD falls (channel
+bench of the same run) and raises READY 40 us after it. The plot below shows the channel bench at typical (schematic, from the
 sign-off run of section 4): OUT of the channel that wakes up beside an awake
 reference channel, SRST, and the CSA output, with a 1 fC pulse 40 us after
 the release.
@@ -405,8 +405,9 @@ sign-off run of section 4.
 +----------------------------------------+---------+-----------+----------+----------+
 
 The planted fault feedback_cap_halved draws Cf at half its area. It moves
-the model's gain to 171.8 to 206.1 mV/fC, and the row model_gain catches it
-in the faults check of the same sign-off run.
+the model's gain to 171.8 to 206.1 mV/fC over the four corners (model bench
+on a patched copy, ``signoff sim``), and the faults check of the sign-off
+run finds the row model_gain failing under it.
 
 The model is linear. Records too long for CI (linearity to 10 fC, the
 output noise spectrum and ENC against detector capacitance) run on it as

@@ -363,6 +363,21 @@ as they stand are those of the README.
    seen (pulse, typical, extracted). Tighter abstol and vntol did not change
    it. The channel benches keep the schematic core until this is found.
 
+4.13 Pulse file name read as a variable
+   The pulse bench's wrdata to pulse_wave_$q.txt made ngspice look for a
+   variable q.txt, an error that the pulse deck's tests did not see because
+   ngspice still exits with 0 (pulse, typical, extracted core). The name is
+   written pulse_wave_{$q}.txt, and the tests now fail on any ngspice error
+   line other than a failed measure.
+
+4.14 Vectors of an earlier plot in the datasheet benches
+   The recovery and supply rejection benches divided by the settled 1 fC
+   height after a later transient or AC run had opened a new plot, where
+   that vector no longer exists, and every figure after it was void
+   (recovery and supply_rejection, typical). The height is kept in a
+   variable. In the recovery bench a label of 10fc was also read as the
+   number 1e-14, so the labels are quoted.
+
 6. Logic flow
 =============
 
