@@ -203,7 +203,8 @@ items behind them, are listed in signoff/pending. In short:
   decay constant of 28.6 us and one beyond its 30 us record.
 * wake_baseline_mismatch and wake_gain_mismatch hold at slow_hot (at most
   0.32 mV and 0.86%), while four fast_hot samples are 35 to 43 mV off 40 us
-  after release, one is 414 mV off and one found no operating point.
+  after release, one is 414 mV off with an ngspice error in its log and one
+  found no operating point.
 * The stretch rows (ENC of 150 e- and 1 uA in power-down at 85 C) are
   missed and gate nothing.
 
@@ -218,8 +219,9 @@ one row, given below from the run made beside the channel's.
 
 The core bench read 79.84 dB at fast_hot and 80.13 dB at slow_hot on the
 extracted core. At slow_cold its operating point settles with the fold
-booster latched low (-123.8 dB), and at typical the operating point of its
-second AC run does not finish within the bench's 10 minutes.
+booster latched low (-123.8 dB, run alone) or, beside the channel's run,
+does not finish within the bench's 10 minutes, and at typical the operating
+point of its second AC run does not finish within them.
 
 The output pulses for 0.1 to 1 fC at typical are plotted below, from the
 pulse bench of the same run (schematic, scripts/plot_pulses.py). Each
