@@ -32,11 +32,11 @@ xbuf_pd_sh pd_sh   low_sh  vdd_sh 0 sg13g2_buf_1
 xbuf_sl    open    low_sh  vdd_sh 0 sg13g2_buf_1
 xbuf_sh    closed  high_sh vdd_sh 0 sg13g2_buf_1
 
-xbias1     pd_sh n11 p11 r11 ish1 f11 vref1 vdd_sh 0 bias
-xbias2     pd_sh n12 p12 r12 ish2 f12 vref2 vdd_sh 0 bias
-xbias3     pd_sh n13 p13 r13 ish3 f13 vref3 vdd_sh 0 bias
-xbias4     pd_sh n14 p14 r14 ish4 f14 vref4 vdd_sh 0 bias
-xbias5     pd_sh n15 p15 r15 ish5 f15 vref5 vdd_sh 0 bias
+xbias1  pd_sh n11 p11 r11 r11b ish1 f11 vref1 vdd_sh 0  bias
+xbias2  pd_sh n12 p12 r12 r12b ish2 f12 vref2 vdd_sh 0  bias
+xbias3  pd_sh n13 p13 r13 r13b ish3 f13 vref3 vdd_sh 0  bias
+xbias4  pd_sh n14 p14 r14 r14b ish4 f14 vref4 vdd_sh 0  bias
+xbias5  pd_sh n15 p15 r15 r15b ish5 f15 vref5 vdd_sh 0  bias
 
 * unused bias outputs into their usual diode loads
 xdn1       n11   n11   0      0      sg13_lv_nmos w=2u   l=1u

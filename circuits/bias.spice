@@ -5,7 +5,7 @@
 * Devices are sized from the gm/ID tables that scripts/gmid_tables.py writes
 * (make tables), and the gm/ID figures in the comments are typical values.
 
-.subckt bias_core PD ICSAN ICSAP IRST ISH ISF VREF DRIVE SHIFT VDD VSS
+.subckt bias_core PD ICSAN ICSAP IRST IRSTB ISH ISF VREF DRIVE SHIFT VDD VSS
 
 * ------------------------------------------------------------------------------
 * Power-down control
@@ -84,14 +84,17 @@ xisf    ISF   vp  vddi vddi sg13_lv_pmos w=2u l=4u m=2
 * ------------------------------------------------------------------------------
 
 * Two mirrors of 1/41 and 1/50 give about I_unit / 2000. No diode carries less
-* than 25 nA and every finger is small, so the load node of the reset replica,
-* not this chain, sets the settling of IRST.
+* than 25 nA, so the load node of the reset replica, not this chain, sets the
+* settling of IRST. The single output cells are sized for mismatch, because
+* the reset's current follows them in its exponential at n U_T. Cells of
+* 0.3u/8u and 0.3u/2u spread the replica current by 15% at slow_cold.
 xrst0   rstn vp   vddi vddi sg13_lv_pmos w=2u l=4u
-xrstn   rstn rstn VSS  VSS  sg13_lv_nmos w=0.3u l=8u m=41  ; 7 times the unit density, VGS 5 U_T at fast_hot
-xrsto   rstc rstn VSS  VSS  sg13_lv_nmos w=0.3u l=8u
+xrstn   rstn rstn VSS  VSS  sg13_lv_nmos w=1u l=10u m=41   ; 10 um2 cells, 1.2 mV of offset each
+xrsto   rstc rstn VSS  VSS  sg13_lv_nmos w=1u l=10u
 xrstc   rstp vcas rstc VSS  sg13_lv_nmos w=0.5u l=0.5u     ; holds VDS of xrsto near that of xrstn
-xrstp   rstp rstp vddi vddi sg13_lv_pmos w=0.3u l=2u m=50  ; VSG only 3.5 U_T at fast_hot, IRST 4% high there
-xrstout IRST rstp vddi vddi sg13_lv_pmos w=0.3u l=2u
+xrstp   rstp rstp vddi vddi sg13_lv_pmos w=0.6u l=4u m=50  ; W/L of the old 0.3u/2u cell at four times the area
+xrstout IRST rstp vddi vddi sg13_lv_pmos w=0.6u l=4u
+xrstb   IRSTB rstp vddi vddi sg13_lv_pmos w=0.6u l=4u m=30 ; boost current for the replica bank, 30 units
 
 * ------------------------------------------------------------------------------
 * VREF
@@ -132,6 +135,6 @@ xcdrive  drive VSS  cap_cmim w=14u l=14u                    ; 0.3 pF
 
 * The core's follower input SHIFT is a port, so that a testbench can break the
 * loop through xshift there.
-.subckt bias PD ICSAN ICSAP IRST ISH ISF VREF VDD VSS
-xcore   PD ICSAN ICSAP IRST ISH ISF VREF drive drive VDD VSS  bias_core
+.subckt bias PD ICSAN ICSAP IRST IRSTB ISH ISF VREF VDD VSS
+xcore   PD ICSAN ICSAP IRST IRSTB ISH ISF VREF drive drive VDD VSS  bias_core
 .ends bias

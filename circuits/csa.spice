@@ -89,7 +89,7 @@ xsnf    NB    SRST  NF    VSS  sg13_lv_nmos w=2u l=0.13u             $ bypass
 
 * load gate filter
 xrpf    PB    PF    VSS        csa_rhigh_line length=540u             $ 1.6 Mohm into the 23 pF of load gates
-xspf    PB    SRSTB PF    VDD  sg13_lv_pmos w=16u l=0.13u            $ bypass, wide for 0.6 V at slow_cold
+xspf    PB    SRSTB PF    VDD  sg13_lv_pmos w=16u l=0.13u ng=2       $ bypass, wide for 0.6 V at slow_cold
 
 * bypass drive
 xinvp   SRSTB SRST  VDD   VDD  sg13_lv_pmos w=1u l=0.13u
@@ -119,6 +119,12 @@ xw_pf   PF    VSS   cparasitic c=10f
 xbin    CG    FOLD  VDD   VDD  sg13_lv_pmos w=60u l=3u ng=20         $ gm/ID 6, Vsg puts the fold node 0.27 V under the input
 xbsink  CG    NB    BSRC  VSS  sg13_lv_nmos w=3u l=2u m=16           $ 86 uA, each doubling halves the booster's noise power
 xrbsrc  BSRC  VSS   VSS        rppd w=4u l=19.2u                     $ 0.1 V like the fold sink, for gain and less noise
+
+* In power-down the sink and xbin are both off, and CG would be held by
+* femtoamperes alone. A trickle from VDD takes it to the rail there and moves
+* the booster's balance by about 0.1% awake.
+xcgup1  CG    VSS   CGUP  VDD  sg13_lv_pmos w=0.15u l=10u
+xcgup2  CGUP  VSS   VDD   VDD  sg13_lv_pmos w=0.15u l=10u
 xw_cg   CG    VSS   cparasitic c=5f                                  $ booster wiring, outside the drawn core
 .ends csa_booster
 
@@ -142,6 +148,7 @@ xcore   IN OUT FOLD CG LOADC PG NB PB VDD VSS  csa_core
 xboost  FOLD CG NB VDD VSS                     csa_booster
 xlboost LOADC PG NB VDD VSS                    csa_load_booster
 
+
 * The benches simulate the core from its extraction, which carries the wiring
 * of IN, OUT and FOLD, so the core's nets have no estimated loads here.
 .ends csa_amp
@@ -149,20 +156,30 @@ xlboost LOADC PG NB VDD VSS                    csa_load_booster
 * ------------------------------------------------------------------------------
 * Input replica
 * ------------------------------------------------------------------------------
-* A 1/200 copy of the amplifier in unity feedback. Its cascode shares the main
-* cascode gate, so the copy of the input device sees the fold-node drain voltage
-* and VR lands on the input's DC voltage. A plain diode would sit 11 mV low
-* from drain-induced barrier lowering and cut I_A0 by a third. SENSE is the
+* A 1/25 copy of the amplifier in unity feedback, with a 1/20 copy of the fold
+* booster on its own cascode gate. The copy of the input device then sees the
+* fold-node drain voltage, so VR lands on the input's DC voltage, and an
+* overloaded amplifier cannot take the reset's reference with it. A plain
+* diode would sit 11 mV low from drain-induced barrier lowering. SENSE is the
 * copy's input gate, tied to VR in the csa, so a testbench can break the loop.
 
-.subckt csa_replica CG NB PB PC VR SENSE VDD VSS
-xrinput RFOLD  SENSE VDD   VDD  sg13_lv_pmos w=5u l=0.15u            $ one finger of the input, 1/200
-xrsink  RFOLD  NB   RSRC   VSS  sg13_lv_nmos w=2.06u l=1u            $ 1/200 of the sink plus the extra load current, set at typical
-xrrsrc  RSRC   VSS  VSS         rppd w=0.5u l=31.1u                  $ 0.1 V like the fold sink, length set at typical
-xrcasc  VR     CG   RFOLD  VSS  sg13_lv_nmos w=2.4u l=1u             $ 1/200 of the cascode
-xrload  RLOADC PB   VDD    VDD  sg13_lv_pmos w=10u l=2u ng=2         $ two load fingers, 1/180
-xrloadc VR     PC   RLOADC VDD  sg13_lv_pmos w=5u l=2u
-xrcomp  VR     VSS  cap_cmim w=5u l=5u                               $ 38 fF, dominant pole of the copy
+.subckt csa_replica NB PB PC VR SENSE RCG VDD VSS
+xrinput RFOLD  SENSE VDD   VDD  sg13_lv_pmos w=40u l=0.15u ng=8      $ eight input fingers, 6 um2 for 0.9 mV of offset to IN
+xrsink  RFOLD  NB   RSRC   VSS  sg13_lv_nmos w=14.6u l=1u ng=4       $ 1/25 of the sink plus the extra load current, set at typical
+xrrsrc  RSRC   VSS  VSS         rppd w=4u l=31.1u                    $ 0.1 V like the fold sink
+xrcasc  VR     RCG  RFOLD  VSS  sg13_lv_nmos w=19.2u l=1u ng=2       $ 1/25 of the cascode
+xrload  RLOADC PB   VDD    VDD  sg13_lv_pmos w=80u l=2u ng=16        $ sixteen load fingers, 1/22
+xrloadc VR     PC   RLOADC VDD  sg13_lv_pmos w=40u l=2u ng=8
+xrcomp  VR     VSS  cap_cmim w=14.2u l=14.2u                         $ 0.3 pF, dominant pole of the copy
+
+* cascode booster, one finger of xbin at its current density
+xrbin   RCG    RFOLD VDD   VDD  sg13_lv_pmos w=3u l=3u
+xrbsink RCG    NB   RBSRC  VSS  sg13_lv_nmos w=2.4u l=2u             $ 4.3 uA, 1/20 of xbsink
+xrrbsrc RBSRC  VSS  VSS         rppd w=0.5u l=48u                    $ 0.1 V like the fold sink
+xrcgup1 RCG    VSS  RCGUP1 VDD  sg13_lv_pmos w=0.15u l=10u           $ holds RCG in power-down, 30 nA, four in series
+xrcgup2 RCGUP1 VSS  RCGUP2 VDD  sg13_lv_pmos w=0.15u l=10u
+xrcgup3 RCGUP2 VSS  RCGUP3 VDD  sg13_lv_pmos w=0.15u l=10u
+xrcgup4 RCGUP3 VSS  VDD    VDD  sg13_lv_pmos w=0.15u l=10u
 .ends csa_replica
 
 * ------------------------------------------------------------------------------
@@ -171,60 +188,61 @@ xrcomp  VR     VSS  cap_cmim w=5u l=5u                               $ 38 fF, do
 * The reset transistor has its replica-matched source at IN, so the input gate
 * current, which flows from IN to OUT, lands in its exponential branch.
 
-.subckt csa_feedback IN OUT SRST SRSTB VR IRST NF NS VDD VSS
+.subckt csa_feedback IN OUT SRST SRSTB VR IRST VDD VSS
 
 * feedback capacitor
 xcf     IN     OUT    cap_cmim w=12.35u l=12.35u                     $ 230 fF, 4.35 mV/fC
 
 * continuous reset
 * The replica is a diode, so the reset transistor copies its current only
-* while the replica's VGS keeps it saturated. A 4u/4u replica ran at 0.6 U_T
-* at ff, 85 C and 1.08 V, where the reset transistor carried 1.39 times its
-* current and tau_f fell to 5.1 us. W/L 1/150 (0.4u/60u) reached 4.0 U_T
-* there but, narrow and long, carried far too little at -20 C, where tau_f
-* rose to 29.7 us. W/L 1/4 at 2 um width gives 1.5 U_T at ff, 85 C and
-* 1.08 V and holds tau_f inside 5 to 20 us at every corner. The reset
-* transistor is longer than its replica, because the kit's weak-inversion
-* current falls less than 1/L.
-xreset  OUT    IRST   IN   VSS  sg13_lv_nmos w=2u l=14u          $ tau_f 7.3 us at ff, 85 C, 1.08 V and 16 us at slow_cold and slow_hot
-xrepl   IRST   IRST   VR   VSS  sg13_lv_nmos w=2u l=8u           $ W/L 1/4, the least the cold corners allow
+* while the replica's VGS keeps it saturated. W/L 1/4 at 2 um width gives
+* 1.5 U_T at ff, 85 C and 1.08 V. The kit's weak-inversion current falls
+* only as L^-0.56, so the reset is sized in width at the model's 10 um
+* limit. Two 6.5u halves in series carried 30% less than one 14u device.
+xreset  OUT    IRST   IN   VSS  sg13_lv_nmos w=2.2u l=10u            $ tau_f centred on a log scale in 5 to 20 us
+xrepl   IRST   IRST   VR   VSS  sg13_lv_nmos w=2u l=8u               $ W/L 1/4, the least the cold corners allow
 
-* replica boost
-* While SRST is high, 30 more replica units share IRST with a current taken
-* from the sink gate at the same density, so the node settles before SRST
-* opens rather than over tens of us on 0.5 nA. Without bias IRST is held at
-* VDD, since a weak-inversion diode on its own current is just as slow from
-* below. The units must be the replica's own size. At -20 C a 1u/1u unit
-* carries a twelfth of the current of a 4u/4u one at equal gate voltage, so
-* such a bank left IRST high at release and the output baseline 0.9 mV off.
-xbref   BGATE   NF      NS     VSS  sg13_lv_nmos w=0.5u l=4u         $ source on the reference resistor, so it sees the reference's Vgs
-xbdiode BGATE   BGATE   VDD    VDD  sg13_lv_pmos w=2u l=1u
-xbsw    BSRC    SRSTB   VDD    VDD  sg13_lv_pmos w=0.15u l=2u        $ long, because its leakage at fast_hot passes into IRST
-xbsrc   IRST    BGATE   BSRC   VDD  sg13_lv_pmos w=0.5u l=14u        $ 16 nA, 31 units at the replica's 0.5 nA
-xbrepl  BDRAIN  IRST    VR     VSS  sg13_lv_nmos w=2u l=8u m=30   $ 30 replica units
-xbswn   BDRAIN  SRST    IRST   VSS  sg13_lv_nmos w=0.15u l=0.13u
-xbswp   BDRAIN  SRSTB   IRST   VDD  sg13_lv_pmos w=0.15u l=0.13u
-
-* power-down hold
-xbdet   BIASOFF NF      VSS    VSS  sg13_lv_nmos w=3u l=1u
-xbpull  BIASOFF VSS     VDD    VDD  sg13_lv_pmos w=0.15u l=20u       $ 0.1 uA while the bias is up
-xbinvp  BIASON  BIASOFF VDD    VDD  sg13_lv_pmos w=0.5u l=0.13u
-xbinvn  BIASON  BIASOFF VSS    VSS  sg13_lv_nmos w=0.5u l=0.13u
-xbup    IRST    BIASON  BSRC   VDD  sg13_lv_pmos w=0.15u l=1u        $ in series with xbsw, so two devices are off while awake
-
-* wake-up switch
+* reset switch
 xrsrst  IN     SWITCH VSS       csa_rppd_line length=94u             $ 48 kohm keeps the SRST-closed loop stable
 xsrstn  SWITCH SRST   OUT  VSS  sg13_lv_nmos w=1u l=0.13u            $ carries the low end of the range
 xsrstp  SWITCH SRSTB  OUT  VDD  sg13_lv_pmos w=1u l=0.13u            $ carries 0.6 V to the rail; wider injects over 1 fC at release
 .ends csa_feedback
 
 * ------------------------------------------------------------------------------
+* Replica boost
+* ------------------------------------------------------------------------------
+* While SRST is high, 30 replica units on IRSTB join IRST with 30 times the
+* chain's own current, so the node settles before SRST opens rather than over
+* tens of us on 0.5 nA. Awake, the switch leaves IRST with no extra gate, and
+* IRSTB is pulled to VSS, so the units carry nothing and the boost current
+* goes to ground. In power-down IRSTB is held at VDD and carries IRST with
+* it, since a weak-inversion diode on its own current is just as slow from
+* below. No node here is left to leakage alone in any state.
+
+.subckt csa_replica_boost IRST IRSTB VR SRSTB NF VDD VSS
+
+* bank
+xbswitch IRSTB  SRSTB  IRST   VDD  sg13_lv_pmos w=0.15u l=0.5u       $ passes IRST up to VDD with little charge to inject
+xboff    IRSTB  SRSTB  VSS    VSS  sg13_lv_nmos w=0.15u l=1u
+xbank    IRSTB  IRSTB  VR     VSS  sg13_lv_nmos w=2u l=8u m=30       $ 30 replica units
+
+* power-down hold
+xbdet    BIASOFF NF    VSS    VSS  sg13_lv_nmos w=3u l=1u
+xbpull1  BIASOFF VSS   BPULL  VDD  sg13_lv_pmos w=0.15u l=10u        $ 0.1 uA while the bias is up, two in series
+xbpull2  BPULL  VSS    VDD    VDD  sg13_lv_pmos w=0.15u l=10u
+xbinvp   BIASON BIASOFF VDD   VDD  sg13_lv_pmos w=0.5u l=0.13u
+xbinvn   BIASON BIASOFF VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u
+xbhold   IRSTB  BIASON VDD    VDD  sg13_lv_pmos w=0.5u l=0.5u
+.ends csa_replica_boost
+
+* ------------------------------------------------------------------------------
 * Charge-sensitive amplifier
 * ------------------------------------------------------------------------------
 
-.subckt csa IN OUT SRST ICSAN ICSAP IRST VDD VSS
-xbias   ICSAN PB ICSAP NF PF NS SRST SRSTB VDD VSS  csa_bias
-xamp    IN OUT CG NF PF VDD VSS                     csa_amp
-xrep    CG NF PF ICSAP VR VR VDD VSS                csa_replica
-xfb     IN OUT SRST SRSTB VR IRST NF NS VDD VSS     csa_feedback
+.subckt csa IN OUT SRST ICSAN ICSAP IRST IRSTB VDD VSS
+xbias   ICSAN PB ICSAP NF PF NS SRST SRSTB VDD VSS    csa_bias
+xamp    IN OUT CG NF PF VDD VSS                       csa_amp
+xrep    NF PF ICSAP VR VR RCG VDD VSS                 csa_replica
+xfb     IN OUT SRST SRSTB VR IRST VDD VSS             csa_feedback
+xboost  IRST IRSTB VR SRSTB NF VDD VSS                csa_replica_boost
 .ends csa

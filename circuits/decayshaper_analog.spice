@@ -10,10 +10,10 @@
 .subckt decayshaper_analog IN OUT PD SRST VDD VSS
 
 * blocks
-xbias     PD icsan icsap irst ish isf vref VDD VSS                bias
-xcsa      IN csa_out SRST icsan icsap irst VDD VSS                csa
-xshaper   csa_out shaper_out SRST ish vref VDD VSS                shaper
-xfollower shaper_out OUT isf VDD VSS                              follower
+xbias     PD icsan icsap irst irstb ish isf vref VDD VSS          bias
+xcsa      IN csa_out SRST icsan icsap irst irstb VDD VSS          csa
+xshaper   csa_out shaper_out SRST ish vref VDD VSS                 shaper
+xfollower shaper_out OUT isf VDD VSS                               follower
 
 * wire loads between blocks, estimated from the floorplan
 xw_csa_out    csa_out    VSS cparasitic c=20f

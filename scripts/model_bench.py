@@ -501,7 +501,7 @@ vsupply vdd   0     {{vdd}}
 vpdin   pdin  0     pwl(0 {{vdd}} {T_PD_FALL:g} {{vdd}} {T_PD_FALL + 1e-9:g} 0)
 vrstsrc rsts  0     0.6
 xbuffer pd pdin vdd 0 sg13g2_buf_1
-xbias   pd icsan icsap irst ish isf vref vdd 0 bias
+xbias   pd icsan icsap irst irstb ish isf vref vdd 0 bias
 
 * stand-in loads, the input devices of the blocks
 vmsh    ish   lsh   0
@@ -554,7 +554,7 @@ xbuf_sr  srst low vdd 0 sg13g2_buf_1
 
 * shaper and follower on their own reference, stepped as the CSA output
 vstep     csa_out 0 {source}
-xbias     pd icsan icsap irst ish isf vref vdd 0 bias
+xbias     pd icsan icsap irst irstb ish isf vref vdd 0 bias
 xshaper   csa_out shaper_out srst ish vref vdd 0 shaper
 xfollower shaper_out out isf vdd 0 follower
 cload     out 0 {CLOAD:g}
