@@ -54,11 +54,6 @@ idet_ref    in_ref 0 pulse(0 {charge/width} {t_charge} {edge} {edge} {width-edge
 xref        in_ref out_ref pd_ref srst_ref vdd_ref 0 decayshaper_analog
 cload_ref   out_ref 0 2p
 
-* The resistor lines of the filters float in power-down, where only gate
-* leakage ties them, so every node gets 1e15 ohm to ground to keep the
-* matrix regular. That is 1 fA at 1 V, against hundreds of pA at IN.
-.option rshunt=1e15
-
 .control
 save out out_ref ready supply dsupply vsupply#branch vdsupply#branch xdut.srst xdut.xanalog.csa_out
 save @n.xdut.xanalog.xcsa.xamp.xcore.xinput.nsg13_lv_pmos[ids]

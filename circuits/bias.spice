@@ -23,11 +23,17 @@ xpdvn   vn   PD   VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u
 xpdvc   vc   PD   VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u
 xpddr   drive PD  VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u
 
-* The gated rail and the IRST chain's PMOS gate are tied in power-down, so
-* that neither is left to leakage. The CSA holds IRST and IRSTB at VDD there,
-* so the chain's PMOS sit in wells on VDD and are turned off by their gate.
-xpdvddi vddi PD   VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u
-xpdrstp rstp pdb  VDD  VDD  sg13_lv_pmos w=0.15u l=1u
+* In power-down the gated rail is held at VDD, where every PMOS on it is
+* off by its gate, and the IRST chain's PMOS diode alone carries about 75 nA
+* from a weak pull-down. rstp then waits a little below its working value,
+* so the diode pulls it up within ns when PD falls. Pulled to either rail,
+* rstp took microseconds to slew on the chain's 25 nA after every wake-up,
+* and a rail at VSS let IRST, which the CSA holds at VDD, leak back into it.
+xpdvddi vddi pdb  VDD  VDD  sg13_lv_pmos w=0.5u l=0.13u
+xpdrst1 rstp PD   PDR1 VSS  sg13_lv_nmos w=0.15u l=10u
+xpdrst2 PDR1 PD   PDR2 VSS  sg13_lv_nmos w=0.15u l=10u
+xpdrst3 PDR2 PD   PDR3 VSS  sg13_lv_nmos w=0.15u l=10u
+xpdrst4 PDR3 PD   VSS  VSS  sg13_lv_nmos w=0.15u l=10u
 
 * ------------------------------------------------------------------------------
 * Core, K = 8
@@ -98,7 +104,7 @@ xrst0   rstn vp   vddi vddi sg13_lv_pmos w=2u l=4u
 xrstn   rstn rstn VSS  VSS  sg13_lv_nmos w=1u l=10u m=41   ; 10 um2 cells, 1.2 mV of offset each
 xrsto   rstc rstn VSS  VSS  sg13_lv_nmos w=1u l=10u
 xrstc   rstp vcas rstc VSS  sg13_lv_nmos w=0.5u l=0.5u     ; holds VDS of xrsto near that of xrstn
-xrstp   rstp rstp vddi VDD  sg13_lv_pmos w=0.6u l=4u m=50  ; W/L of the old 0.3u/2u cell at four times the area
+xrstp   rstp rstp vddi VDD  sg13_lv_pmos w=0.6u l=4u m=50  ; W/L of a 0.3u/2u cell at four times the area
 xrstout IRST rstp vddi VDD  sg13_lv_pmos w=0.6u l=4u
 xrstb   IRSTB rstp vddi VDD sg13_lv_pmos w=0.6u l=4u m=30 ; boost current for the replica bank, 30 units
 

@@ -82,3 +82,16 @@ def test_inverted_pulse_fails(tmp_path):
     _, peaks = run(tmp_path, sign=-1)
     with pytest.raises(pulse_figures.PulseDataError):
         pulse_figures.figures(pulse_figures.read_peaks(peaks))
+
+
+def test_rest_is_flat_without_drift(tmp_path):
+    values, _ = run(tmp_path)
+    assert values["rest_drift_mv"] < 1e-6
+
+
+def test_rest_drift_takes_the_larger_node_in_either_order(tmp_path):
+    # 1 V/s on the CSA output is 0.1 mV over the 100 us before the charge.
+    values, _ = run(tmp_path, drift="1", irst_drift="-2")
+    assert values["rest_drift_mv"] == pytest.approx(0.2, rel=0.01)
+    values, _ = run(tmp_path, drift="-3", irst_drift="1")
+    assert values["rest_drift_mv"] == pytest.approx(0.3, rel=0.01)
