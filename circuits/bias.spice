@@ -29,15 +29,15 @@ xpddr   drive PD  VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u
 
 xp1     drive vp   vddi vddi sg13_lv_pmos w=2u l=4u        ; PMOS unit, long L for output resistance
 xp2     vp    vp   vddi vddi sg13_lv_pmos w=2u l=4u
-xm1c    drive vcas d1   VSS  sg13_lv_nmos w=20u l=0.5u
-xm1     d1    vn   VSS  VSS  sg13_lv_nmos w=20u l=2u       ; unit device copied by the shaper
-xm2c    vp    vcas d2   VSS  sg13_lv_nmos w=20u l=0.5u     ; DIBL is 40% per 0.45 V at L 2u, so both sides are cascoded
-xm2     d2    vn   sr   VSS  sg13_lv_nmos w=20u l=2u m=8
+xm1c    drive vcas d1   VSS  sg13_lv_nmos w=20u l=0.5u ng=2
+xm1     d1    vn   VSS  VSS  sg13_lv_nmos w=20u l=2u ng=2  ; unit device copied by the shaper, 10 um fingers
+xm2c    vp    vcas d2   VSS  sg13_lv_nmos w=20u l=0.5u ng=2 ; DIBL is 40% per 0.45 V at L 2u, so both sides are cascoded
+xm2     d2    vn   sr   VSS  sg13_lv_nmos w=20u l=2u ng=2 m=8
 
 * A plain diode would leave xm1 at VDS = VGS, only 2 U_T at fast_hot, so
 * the gate is driven by a follower from the cascoded drain instead.
 xshift  vddi  SHIFT vn  VSS  sg13_lv_nmos w=1u l=8u        ; strong inversion, holds drive about 0.4 V above vn
-xshiftl vn    vn   VSS  VSS  sg13_lv_nmos w=20u l=1u       ; 0.5 to 1.3 uA, sets the follower's current
+xshiftl vn    vn   VSS  VSS  sg13_lv_nmos w=20u l=1u ng=2  ; 0.5 to 1.3 uA, sets the follower's current
 
 * R sets I_unit = U_T ln(K_eff) / R, K_eff about 9.8 with the cascodes
 xr1     sr   r1   VSS  rppd w=1u l=57u
@@ -66,7 +66,7 @@ xstarte ss   pdb  VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u
 * vcas is one cascode VGS above vc, so the core drains sit near vc
 * (0.27 to 0.35 V over corners) and xm1 and xm2 stay saturated.
 xpc     vcas vp   vddi vddi sg13_lv_pmos w=2u l=4u
-xcas    vcas vcas vc   VSS  sg13_lv_nmos w=20u l=0.5u     ; same device and current as xm1c and xm2c
+xcas    vcas vcas vc   VSS  sg13_lv_nmos w=20u l=0.5u ng=2 ; same device and current as xm1c and xm2c
 xnc     vc   vc   VSS  VSS  sg13_lv_nmos w=2u l=4u         ; NMOS cell, 0.31 V at 1 uA, well above 4 U_T
 xicsap  sa   vc   VSS  VSS  sg13_lv_nmos w=2u l=4u m=5
 xicsapc ICSAP VREF sa  VSS  sg13_lv_nmos w=10u l=0.5u      ; cascode on VREF keeps VDS near that of xnc

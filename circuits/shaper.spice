@@ -5,6 +5,12 @@
 * Devices are sized from the gm/ID tables that scripts/gmid_tables.py writes
 * (make tables), and the gm/ID figures in the comments are typical values.
 
+* The kit's lv MOS model holds for fingers of 0.15 to 10 um, so every wider
+* device is drawn with ng fingers of 10 um (8 um for the PMOS). Copies keep
+* the finger width of their reference, because the model's current per um
+* moves with it. The amplifier's input pair needs 47 mV more VGS as eight
+* 10 um fingers than as one 80 um finger.
+
 * ------------------------------------------------------------------------------
 * Long resistors as RC lines
 * ------------------------------------------------------------------------------
@@ -47,8 +53,8 @@ xr10    n9    B     VSS  rhigh w=0.5u l={length/10}
 * cascode VGS above the unit diode, down to 0.14 V at ff, 85 C and 1.08 V,
 * where every copy still sits at the diode's own VDS.
 .subckt shaper_bias ISH NBIAS VSS
-xstack  ISH   ISH   NBIAS VSS sg13_lv_nmos w=20u l=0.5u      ; cascode bias, same density as the tail cascodes
-xunit   NBIAS NBIAS VSS  VSS  sg13_lv_nmos w=20u l=2u        ; unit device of the reference, 1 uA
+xstack  ISH   ISH   NBIAS VSS sg13_lv_nmos w=20u l=0.5u ng=2 ; cascode bias, same density as the tail cascodes
+xunit   NBIAS NBIAS VSS  VSS  sg13_lv_nmos w=20u l=2u ng=2   ; unit device of the reference, 1 uA
 .ends shaper_bias
 
 * ------------------------------------------------------------------------------
@@ -97,15 +103,15 @@ xc      QUIET VSS   cap_cmim w=28u l=28u                     ; 1.2 pF
 * differentiator as signal, so the integrators take QUIET through this
 * follower instead. SENSE is its inverting input, tied to CALM in the shaper.
 .subckt shaper_buffer QUIET CALM SENSE NBIAS NCASC VDD VSS
-xin1    left  QUIET tail VSS  sg13_lv_nmos w=20u l=2u        ; unit device at 1 uA
-xin2    CALM  SENSE tail VSS  sg13_lv_nmos w=20u l=2u
-xcasc   tail  NCASC foot VSS  sg13_lv_nmos w=20u l=0.5u m=2
-xtail   foot  NBIAS VSS  VSS  sg13_lv_nmos w=20u l=2u m=2    ; two units, 2 uA
+xin1    left  QUIET tail VSS  sg13_lv_nmos w=20u l=2u ng=2      ; unit device at 1 uA
+xin2    CALM  SENSE tail VSS  sg13_lv_nmos w=20u l=2u ng=2
+xcasc   tail  NCASC foot VSS  sg13_lv_nmos w=20u l=0.5u ng=2 m=2
+xtail   foot  NBIAS VSS  VSS  sg13_lv_nmos w=20u l=2u ng=2 m=2  ; two units, 2 uA
 
-xload1  left  left  VDD  VDD  sg13_lv_pmos w=1.5u l=2u       ; gm/ID 7.4 from the gm/ID table
+xload1  left  left  VDD  VDD  sg13_lv_pmos w=1.5u l=2u          ; gm/ID 7.4 from the gm/ID table
 xload2  CALM  left  VDD  VDD  sg13_lv_pmos w=1.5u l=2u
 
-xc      CALM  VSS   cap_cmim w=18u l=18u                     ; 0.5 pF, holds the follower's crossover near 6 MHz
+xc      CALM  VSS   cap_cmim w=18u l=18u                        ; 0.5 pF, holds the follower's crossover near 6 MHz
 xw_calm CALM  VSS   cparasitic c=10f
 .ends shaper_buffer
 
@@ -119,19 +125,19 @@ xw_calm CALM  VSS   cparasitic c=10f
 * inversion and only two of them carry signal, so the stage is no noisier.
 * The inverting input is on the diode side.
 .subckt shaper_ota INP INN OUT NBIAS NCASC VDD VSS
-xin1    left  INN   tail VSS  sg13_lv_nmos w=80u l=1u        ; 4 uA, gm/ID about 28
-xin2    first INP   tail VSS  sg13_lv_nmos w=80u l=1u
-xcasc0  tail  NCASC foot VSS  sg13_lv_nmos w=20u l=0.5u m=8
-xtail   foot  NBIAS VSS  VSS  sg13_lv_nmos w=20u l=2u m=8    ; eight units, 8 uA
+xin1    left  INN   tail VSS  sg13_lv_nmos w=80u l=1u ng=8      ; 4 uA, gm/ID about 31
+xin2    first INP   tail VSS  sg13_lv_nmos w=80u l=1u ng=8
+xcasc0  tail  NCASC foot VSS  sg13_lv_nmos w=20u l=0.5u ng=2 m=8
+xtail   foot  NBIAS VSS  VSS  sg13_lv_nmos w=20u l=2u ng=2 m=8  ; eight units, 8 uA
 
-xload1  left  left  VDD  VDD  sg13_lv_pmos w=16u l=2u        ; moderate inversion, VSG under 0.5 V
-xload2  first left  VDD  VDD  sg13_lv_pmos w=16u l=2u
+xload1  left  left  VDD  VDD  sg13_lv_pmos w=16u l=2u ng=2      ; moderate inversion, VSG under 0.5 V
+xload2  first left  VDD  VDD  sg13_lv_pmos w=16u l=2u ng=2
 
-xdrive  OUT   first VDD  VDD  sg13_lv_pmos w=16u l=2u m=2    ; twice the load, 8 uA
-xcasc1  OUT   NCASC sink VSS  sg13_lv_nmos w=20u l=0.5u m=8
-xsink   sink  NBIAS VSS  VSS  sg13_lv_nmos w=20u l=2u m=8    ; eight units, matches the drive
+xdrive  OUT   first VDD  VDD  sg13_lv_pmos w=16u l=2u ng=2 m=2  ; twice the load, 8 uA
+xcasc1  OUT   NCASC sink VSS  sg13_lv_nmos w=20u l=0.5u ng=2 m=8
+xsink   sink  NBIAS VSS  VSS  sg13_lv_nmos w=20u l=2u ng=2 m=8  ; eight units, matches the drive
 
-xcc     first OUT   cap_cmim w=11.5u l=11.5u                  ; 0.2 pF Miller capacitor
+xcc     first OUT   cap_cmim w=11.5u l=11.5u                    ; 0.2 pF Miller capacitor
 xw_first first VSS  cparasitic c=5f
 .ends shaper_ota
 
@@ -143,13 +149,13 @@ xw_first first VSS  cparasitic c=5f
 * stays lumped because its own RC is below 11 ns, more than a decade under
 * every time constant of the signal.
 .subckt shaper_gm INP INN OUT NBIAS NCASC VDD VSS params: length=100u
-xin1    left  INP   src1 VSS  sg13_lv_nmos w=20u l=2u        ; unit device at 1 uA, gm = ln(8)/R
-xin2    right INN   src2 VSS  sg13_lv_nmos w=20u l=2u
+xin1    left  INP   src1 VSS  sg13_lv_nmos w=20u l=2u ng=2   ; unit device at 1 uA, gm = ln(8)/R
+xin2    right INN   src2 VSS  sg13_lv_nmos w=20u l=2u ng=2
 xrs     src1  src2  VSS  rppd w=0.5u l={length}
-xcasc1  src1  NCASC foot1 VSS sg13_lv_nmos w=20u l=0.5u
-xcasc2  src2  NCASC foot2 VSS sg13_lv_nmos w=20u l=0.5u
-xtail1  foot1 NBIAS VSS  VSS  sg13_lv_nmos w=20u l=2u
-xtail2  foot2 NBIAS VSS  VSS  sg13_lv_nmos w=20u l=2u
+xcasc1  src1  NCASC foot1 VSS sg13_lv_nmos w=20u l=0.5u ng=2
+xcasc2  src2  NCASC foot2 VSS sg13_lv_nmos w=20u l=0.5u ng=2
+xtail1  foot1 NBIAS VSS  VSS  sg13_lv_nmos w=20u l=2u ng=2
+xtail2  foot2 NBIAS VSS  VSS  sg13_lv_nmos w=20u l=2u ng=2
 
 xload1  left  left  VDD  VDD  sg13_lv_pmos w=8u l=8u         ; gds 20 nS, 0.3% of the 5.9 uS feedback Gm
 xload2  right right VDD  VDD  sg13_lv_pmos w=8u l=8u
