@@ -199,7 +199,7 @@ xcf     IN     OUT    cap_cmim w=12.35u l=12.35u                     $ 230 fF, 4
 * 1.5 U_T at ff, 85 C and 1.08 V. The kit's weak-inversion current falls
 * only as L^-0.56, so the reset is sized in width at the model's 10 um
 * limit. Two 6.5u halves in series carried 30% less than one 14u device.
-xreset  OUT    IRST   IN   VSS  sg13_lv_nmos w=2.2u l=10u            $ tau_f centred on a log scale in 5 to 20 us
+xreset  OUT    IRST   IN   VSS  sg13_lv_nmos w=2u l=10u              $ tau_f centred on a log scale in 5 to 20 us
 xrepl   IRST   IRST   VR   VSS  sg13_lv_nmos w=2u l=8u               $ W/L 1/4, the least the cold corners allow
 
 * reset switch
@@ -219,7 +219,7 @@ xsrstp  SWITCH SRSTB  OUT  VDD  sg13_lv_pmos w=1u l=0.13u            $ carries 0
 * it, since a weak-inversion diode on its own current is just as slow from
 * below. No node here is left to leakage alone in any state.
 
-.subckt csa_replica_boost IRST IRSTB VR SRSTB NF VDD VSS
+.subckt csa_replica_boost IRST IRSTB VR SRSTB BIASON VDD VSS
 
 * bank
 xbswitch IRSTB  SRSTB  IRST   VDD  sg13_lv_pmos w=0.15u l=0.5u       $ passes IRST up to VDD with little charge to inject
@@ -227,22 +227,51 @@ xboff    IRSTB  SRSTB  VSS    VSS  sg13_lv_nmos w=0.15u l=1u
 xbank    IRSTB  IRSTB  VR     VSS  sg13_lv_nmos w=2u l=8u m=30       $ 30 replica units
 
 * power-down hold
+xbhold   IRSTB  BIASON VDD    VDD  sg13_lv_pmos w=0.5u l=0.5u
+.ends csa_replica_boost
+
+* ------------------------------------------------------------------------------
+* Power-down control
+* ------------------------------------------------------------------------------
+* The sequencer's SRST is low at the operating point of a deck that starts in
+* power-down. Every node must still be defined there: the replica boost then
+* closes on SRST or a bias that is not up (SRSTBOOST), and a weak sink holds
+* the output, so the input device and the reset, which the held IRST keeps
+* on, set the input. With the input held by gate leakage alone the operating
+* point went to the transient fallback at the cold corners.
+
+.subckt csa_control NF SRST SRSTBOOST BIASON OUT VDD VSS
+
+* bias detector
 xbdet    BIASOFF NF    VSS    VSS  sg13_lv_nmos w=3u l=1u
 xbpull1  BIASOFF VSS   BPULL  VDD  sg13_lv_pmos w=0.15u l=10u        $ 0.1 uA while the bias is up, two in series
 xbpull2  BPULL  VSS    VDD    VDD  sg13_lv_pmos w=0.15u l=10u
 xbinvp   BIASON BIASOFF VDD   VDD  sg13_lv_pmos w=0.5u l=0.13u
 xbinvn   BIASON BIASOFF VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u
-xbhold   IRSTB  BIASON VDD    VDD  sg13_lv_pmos w=0.5u l=0.5u
-.ends csa_replica_boost
+
+* output sink
+xpdout   OUT    BIASOFF VSS   VSS  sg13_lv_nmos w=0.15u l=10u        $ about 0.3 uA in power-down
+
+* SRST or bias off, inverted
+xsrp     SRSTN  SRST   VDD    VDD  sg13_lv_pmos w=0.5u l=0.13u
+xsrn     SRSTN  SRST   VSS    VSS  sg13_lv_nmos w=0.5u l=0.13u
+xorp1    SRSTI  SRSTN  VDD    VDD  sg13_lv_pmos w=1u l=0.13u
+xorp2    SRSTI  BIASON VDD    VDD  sg13_lv_pmos w=1u l=0.13u
+xorn1    SRSTI  BIASON ORMID  VSS  sg13_lv_nmos w=1u l=0.13u
+xorn2    ORMID  SRSTN  VSS    VSS  sg13_lv_nmos w=1u l=0.13u
+xbsp     SRSTBOOST SRSTI VDD  VDD  sg13_lv_pmos w=0.5u l=0.13u
+xbsn     SRSTBOOST SRSTI VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u
+.ends csa_control
 
 * ------------------------------------------------------------------------------
 * Charge-sensitive amplifier
 * ------------------------------------------------------------------------------
 
 .subckt csa IN OUT SRST ICSAN ICSAP IRST IRSTB VDD VSS
+xctl    NF SRST SRSTBOOST BIASON OUT VDD VSS          csa_control
 xbias   ICSAN PB ICSAP NF PF NS SRST SRSTB VDD VSS    csa_bias
 xamp    IN OUT CG NF PF VDD VSS                       csa_amp
 xrep    NF PF ICSAP VR VR RCG VDD VSS                 csa_replica
 xfb     IN OUT SRST SRSTB VR IRST VDD VSS             csa_feedback
-xboost  IRST IRSTB VR SRSTB NF VDD VSS                csa_replica_boost
+xboost  IRST IRSTB VR SRSTBOOST BIASON VDD VSS        csa_replica_boost
 .ends csa
