@@ -271,6 +271,7 @@ xbsn     SRSTBOOST SRSTI VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u
 xctl    NF SRST SRSTBOOST BIASON OUT VDD VSS          csa_control
 xbias   ICSAN PB ICSAP NF PF NS SRST SRSTB VDD VSS    csa_bias
 xamp    IN OUT CG NF PF VDD VSS                       csa_amp
+xfloor  VDD RCG CG VSS  sg13_lv_nmos w=5u l=0.5u       $ cascode gate floor about 0.4 V under the replica's own gate
 xrep    NF PF ICSAP VR VR RCG VDD VSS                 csa_replica
 xfb     IN OUT SRST SRSTB VR IRST VDD VSS             csa_feedback
 xboost  IRST IRSTB VR SRSTBOOST BIASON VDD VSS        csa_replica_boost

@@ -148,24 +148,24 @@ xw_first first VSS  cparasitic c=5f
 * Split tails keep the DC drop off Rs, so a long Rs costs no headroom. Rs
 * stays lumped because its own RC is below 11 ns, more than a decade under
 * every time constant of the signal.
-.subckt shaper_gm INP INN OUT NBIAS NCASC VDD VSS params: length=100u
-xin1    left  INP   src1 VSS  sg13_lv_nmos w=20u l=2u ng=2   ; unit device at 1 uA, gm = ln(8)/R
-xin2    right INN   src2 VSS  sg13_lv_nmos w=20u l=2u ng=2
+.subckt shaper_gm INP INN OUT NBIAS NCASC VDD VSS params: length=100u units=1
+xin1    left  INP   src1 VSS  sg13_lv_nmos w={20u*units} l=2u ng={2*units} ; unit device at 1 uA, gm = ln(8)/R
+xin2    right INN   src2 VSS  sg13_lv_nmos w={20u*units} l=2u ng={2*units}
 xrs     src1  src2  VSS  rppd w=0.5u l={length}
-xcasc1  src1  NCASC foot1 VSS sg13_lv_nmos w=20u l=0.5u ng=2
-xcasc2  src2  NCASC foot2 VSS sg13_lv_nmos w=20u l=0.5u ng=2
-xtail1  foot1 NBIAS VSS  VSS  sg13_lv_nmos w=20u l=2u ng=2
-xtail2  foot2 NBIAS VSS  VSS  sg13_lv_nmos w=20u l=2u ng=2
+xcasc1  src1  NCASC foot1 VSS sg13_lv_nmos w={20u*units} l=0.5u ng={2*units}
+xcasc2  src2  NCASC foot2 VSS sg13_lv_nmos w={20u*units} l=0.5u ng={2*units}
+xtail1  foot1 NBIAS VSS  VSS  sg13_lv_nmos w={20u*units} l=2u ng={2*units}
+xtail2  foot2 NBIAS VSS  VSS  sg13_lv_nmos w={20u*units} l=2u ng={2*units}
 
-xload1  left  left  VDD  VDD  sg13_lv_pmos w=8u l=8u         ; gds 20 nS, 0.3% of the 5.9 uS feedback Gm
-xload2  right right VDD  VDD  sg13_lv_pmos w=8u l=8u
-xout1   OUT   left  VDD  VDD  sg13_lv_pmos w=8u l=8u
-xout2   stack right VDD  VDD  sg13_lv_pmos w=8u l=8u
+xload1  left  left  VDD  VDD  sg13_lv_pmos w={8u*units} l=8u ng={units} ; gds 20 nS, 0.3% of the 5.9 uS feedback Gm
+xload2  right right VDD  VDD  sg13_lv_pmos w={8u*units} l=8u ng={units}
+xout1   OUT   left  VDD  VDD  sg13_lv_pmos w={8u*units} l=8u ng={units}
+xout2   stack right VDD  VDD  sg13_lv_pmos w={8u*units} l=8u ng={units}
 
-xstack  stack stack turn VSS  sg13_lv_nmos w=4u l=8u         ; stacked diode cascodes the output
-xturn1  turn  turn  VSS  VSS  sg13_lv_nmos w=4u l=8u
-xcasc   OUT   stack sink VSS  sg13_lv_nmos w=4u l=8u
-xturn2  sink  turn  VSS  VSS  sg13_lv_nmos w=4u l=8u
+xstack  stack stack turn VSS  sg13_lv_nmos w={4u*units} l=8u  ; stacked diode cascodes the output
+xturn1  turn  turn  VSS  VSS  sg13_lv_nmos w={4u*units} l=8u
+xcasc   OUT   stack sink VSS  sg13_lv_nmos w={4u*units} l=8u
+xturn2  sink  turn  VSS  VSS  sg13_lv_nmos w={4u*units} l=8u
 .ends shaper_gm
 
 * ------------------------------------------------------------------------------
@@ -217,7 +217,7 @@ xw_out  OUT   VSS   cparasitic c=10f
 * by 11% per 0.1 V. The inverted NMOS moves 3% per 0.1 V and spreads against
 * rppd. SENSE is the feedback transconductor's input.
 .subckt shaper_integrator PLUS MINUS OUT SENSE NBIAS NCASC VREF VDD VSS
-xgmin   PLUS  MINUS OUT  NBIAS NCASC VDD VSS shaper_gm length=130u ; Gm 13.3 uS
+xgmin   PLUS  MINUS OUT  NBIAS NCASC VDD VSS shaper_gm length=195u units=2 ; Gm 13.3 uS at twice the current, for twice the linear range
 xgmfb   VREF  SENSE OUT  NBIAS NCASC VDD VSS shaper_gm length=471u ; Gm 5.9 uS
 xcint   VSS   OUT   VSS  VSS  sg13_lv_nmos w=10u l=4.6u m=4 ; 2.2 pF at 11.8 fF/um2, sized from the simulated peak
 xw_out  OUT   VSS   cparasitic c=10f
