@@ -6,7 +6,6 @@ csa_core bench: open-loop gain of the amplifier in the CSA's own boosters and bi
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../circuits/bias.spice
 .include ../circuits/csa.spice
 
@@ -16,18 +15,20 @@ csa_core bench: open-loop gain of the amplifier in the CSA's own boosters and bi
 * ------------------------------------------------------------------------------
 * Supplies and control pins
 * ------------------------------------------------------------------------------
+* PD and SRST are held by ideal sources. A logic buffer shared by the three
+* copies tied them together through its output node during the first Newton
+* iterations, for no gain in a small-signal bench.
 
 vvdd    VDD     0       {vdd}
 vvss    VSS     0       0
-vlow    LOW     VSS     0
-xbuf_pd PD      LOW     VDD VSS  sg13g2_buf_1
-xbuf_sr SRST    LOW     VDD VSS  sg13g2_buf_1
+vpd     PD      VSS     0
+vsrst   SRST    VSS     0
 
 * ------------------------------------------------------------------------------
 * Reference and CSA blocks
 * ------------------------------------------------------------------------------
-* The core sits between its own boosters, bias mirrors, replica and feedback
-* network. The charge loop is broken at the amplifier input by the probe, so
+* The core sits between its own boosters, bias mirrors, replica, replica boost
+* and feedback network. The charge loop is broken at the amplifier input by the probe, so
 * the DC operating point is still set by the reset transistor.
 
 xref  PD ICSAN ICSAP IRST IRSTB ISH ISF VREF VDD VSS  bias
@@ -41,6 +42,7 @@ xbias   ICSAN PB ICSAP NF PF NS SRST SRSTB VDD VSS  csa_bias
 xamp    GATE OUT CG NF PF VDD VSS                   csa_amp
 xrep  NF PF ICSAP VR VR RCG VDD VSS  csa_replica
 xfb  IN OUT SRST SRSTB VR IRST VDD VSS  csa_feedback
+xrb  IRST IRSTB VR SRSTB NF VDD VSS  csa_replica_boost
 
 * ------------------------------------------------------------------------------
 * Tian probe and loads
@@ -68,6 +70,7 @@ xboost_b  FOLD_B BOOST_B NF_B VDD VSS                                  csa_boost
 xlboost_b LOADC_B PG_B NF_B VDD VSS                                    csa_load_booster
 xrep_b  NF_B PF_B ICSAP_B VR_B VR_B RCG_B VDD VSS  csa_replica
 xfb_b  IN_B OUT_B SRST SRSTB_B VR_B IRST_B VDD VSS  csa_feedback
+xrb_b  IRST_B IRSTB_B VR_B SRSTB_B NF_B VDD VSS  csa_replica_boost
 vprobe_b  BOOST_B CG_B  dc 0 ac 0
 iprobe_b  0     BOOST_B dc 0 ac 0
 cdet_b    IN_B  VSS     {cdet}
@@ -84,6 +87,7 @@ xboost_l  FOLD_L CG_L NF_L VDD VSS                                     csa_boost
 xlboost_l LOADC_L BOOST_L NF_L VDD VSS                                 csa_load_booster
 xrep_l  NF_L PF_L ICSAP_L VR_L VR_L RCG_L VDD VSS  csa_replica
 xfb_l  IN_L OUT_L SRST SRSTB_L VR_L IRST_L VDD VSS  csa_feedback
+xrb_l  IRST_L IRSTB_L VR_L SRSTB_L NF_L VDD VSS  csa_replica_boost
 vprobe_l  BOOST_L PG_L  dc 0 ac 0
 iprobe_l  0     BOOST_L dc 0 ac 0
 cdet_l    IN_L  VSS     {cdet}
@@ -98,18 +102,7 @@ xw_icsan_l ICSAN_L VSS cparasitic c=10f
 xw_icsap_l ICSAP_L VSS cparasitic c=10f
 xw_irst_l  IRST_L  VSS cparasitic c=10f
 
-* The resistor lines of the bias filters float while the matrix is first
-* solved, so every node gets 1e15 ohm to ground to keep it regular. That is
-* 1 fA at 1 V.
-.option rshunt=1e15
-
 .control
-set num_threads=1
-option method=gear reltol=1e-3
-
-* Where the operating point falls back to a transient, the 30 us mirror
-* filters must settle, so the fallback runs for 1 ms.
-optran 1 1 1 0.1u 1m 10u
 save v(in) v(gate) v(out) i(vprobe) v(boost_b) i(vprobe_b) v(boost_l) i(vprobe_l)
 
 * voltage injection

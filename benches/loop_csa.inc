@@ -13,14 +13,16 @@
 * the input replica to the reset gate. Every copy drives the shaper's own
 * differentiator, with its bias and reference filter, as in the channel. A
 * sixth bias block, Q, has the probe in its core loop at the follower xshift.
+*
+* PD and SRST come from ideal sources. With one logic buffer on each pin, every
+* copy hung on the same driven node, and the operating point of the whole deck
+* failed gmin stepping at slow_cold_high and fell back to a transient.
 
 vvdd    VDD     0       {vdd}
 vvss    VSS     0       0
-vlow    LOW     VSS     0
-vhigh   HIGH    VSS     {vdd}
-xbuf_pd PD      LOW     VDD VSS  sg13g2_buf_1
-xbuf_lo SRSTLOW LOW     VDD VSS  sg13g2_buf_1
-xbuf_hi SRSTHI  HIGH    VDD VSS  sg13g2_buf_1
+vpd     PD      VSS     0
+vsrstlo SRSTLOW VSS     0
+vsrsthi SRSTHI  VSS     {vdd}
 
 * ------------------------------------------------------------------------------
 * Charge loop, SRST open
@@ -32,6 +34,7 @@ xbias_a   ICSAN_A PB_A ICSAP_A NF_A PF_A NS_A SRSTLOW SRSTB_A VDD VSS  csa_bias
 xamp_a    GATE_A OUT_A CG_A NF_A PF_A VDD VSS                          csa_amp
 xrep_a  NF_A PF_A ICSAP_A VR_A VR_A RCG_A VDD VSS  csa_replica
 xfb_a  IN_A OUT_A SRSTLOW SRSTB_A VR_A IRST_A VDD VSS  csa_feedback
+xrb_a  IRST_A IRSTB_A VR_A SRSTB_A NF_A VDD VSS  csa_replica_boost
 vprobe_a  IN_A  GATE_A  dc 0 ac 0
 iprobe_a  0     IN_A    dc 0 ac 0
 cdet_a    IN_A  VSS     {cdet}
@@ -52,6 +55,7 @@ xbias_s   ICSAN_S PB_S ICSAP_S NF_S PF_S NS_S SRSTHI SRSTB_S VDD VSS   csa_bias
 xamp_s    GATE_S OUT_S CG_S NF_S PF_S VDD VSS                          csa_amp
 xrep_s  NF_S PF_S ICSAP_S VR_S VR_S RCG_S VDD VSS  csa_replica
 xfb_s  IN_S OUT_S SRSTHI SRSTB_S VR_S IRST_S VDD VSS  csa_feedback
+xrb_s  IRST_S IRSTB_S VR_S SRSTB_S NF_S VDD VSS  csa_replica_boost
 vprobe_s  IN_S  GATE_S  dc 0 ac 0
 iprobe_s  0     IN_S    dc 0 ac 0
 cdet_s    IN_S  VSS     {cdet}
@@ -74,6 +78,7 @@ xboost_b  FOLD_B BOOST_B NF_B VDD VSS                                  csa_boost
 xlboost_b LOADC_B PG_B NF_B VDD VSS                                    csa_load_booster
 xrep_b  NF_B PF_B ICSAP_B VR_B VR_B RCG_B VDD VSS  csa_replica
 xfb_b  IN_B OUT_B SRSTLOW SRSTB_B VR_B IRST_B VDD VSS  csa_feedback
+xrb_b  IRST_B IRSTB_B VR_B SRSTB_B NF_B VDD VSS  csa_replica_boost
 vprobe_b  BOOST_B CG_B  dc 0 ac 0
 iprobe_b  0     BOOST_B dc 0 ac 0
 cdet_b    IN_B  VSS     {cdet}
@@ -96,6 +101,7 @@ xboost_l  FOLD_L CG_L NF_L VDD VSS                                     csa_boost
 xlboost_l LOADC_L BOOST_L NF_L VDD VSS                                 csa_load_booster
 xrep_l  NF_L PF_L ICSAP_L VR_L VR_L RCG_L VDD VSS  csa_replica
 xfb_l  IN_L OUT_L SRSTLOW SRSTB_L VR_L IRST_L VDD VSS  csa_feedback
+xrb_l  IRST_L IRSTB_L VR_L SRSTB_L NF_L VDD VSS  csa_replica_boost
 vprobe_l  BOOST_L PG_L  dc 0 ac 0
 iprobe_l  0     BOOST_L dc 0 ac 0
 cdet_l    IN_L  VSS     {cdet}
@@ -116,6 +122,7 @@ xbias_r   ICSAN_R PB_R ICSAP_R NF_R PF_R NS_R SRSTLOW SRSTB_R VDD VSS  csa_bias
 xamp_r    IN_R OUT_R CG_R NF_R PF_R VDD VSS                            csa_amp
 xrep_r  NF_R PF_R ICSAP_R VR_R SENSE_R RCG_R VDD VSS  csa_replica
 xfb_r  IN_R OUT_R SRSTLOW SRSTB_R VR_R IRST_R VDD VSS  csa_feedback
+xrb_r  IRST_R IRSTB_R VR_R SRSTB_R NF_R VDD VSS  csa_replica_boost
 vprobe_r  VR_R  SENSE_R dc 0 ac 0
 iprobe_r  0     VR_R    dc 0 ac 0
 cdet_r    IN_R  VSS     {cdet}
@@ -163,15 +170,6 @@ xw_icsap_r ICSAP_R VSS cparasitic c=10f
 xw_irst_r  IRST_R  VSS cparasitic c=10f
 
 .control
-set num_threads=1
-option method=gear reltol=1e-3
-
-* The operating point uses reltol 1e-3, because at slow_cold it fails at
-* 1e-4 with the shaper's loops in the same deck. Where it still falls back
-* to a transient, the default 10 us would leave the 30 us mirror filters
-* unsettled and the charge loops at the rail, so the fallback runs for 1 ms
-* with the supplies ramped over 10 us.
-optran 1 1 1 0.1u 1m 10u
 save v(in_a) v(gate_a) v(out_a) i(vprobe_a) v(in_s) i(vprobe_s) v(boost_b) i(vprobe_b) v(boost_l) i(vprobe_l)
 save v(vr_r) i(vprobe_r) v(drive_q) i(vprobe_q)
 

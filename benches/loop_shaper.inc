@@ -23,14 +23,13 @@ xw_quiet quiet VSS   cparasitic c=10f
 * ------------------------------------------------------------------------------
 
 * Each copy has its own reference, so that no copy loads the ISH or VREF of
-* another and the loops stay independent.
+* another and the loops stay independent. The control pins come from ideal
+* sources for the same reason.
 vsupply_sh vdd_sh  0      {vdd}
-vhigh_sh   high_sh 0      {vdd}
-vlow_sh    low_sh  0      0
 vin_sh     src     0      dc 0.6
-xbuf_pd_sh pd_sh   low_sh  vdd_sh 0 sg13g2_buf_1
-xbuf_sl    open    low_sh  vdd_sh 0 sg13g2_buf_1
-xbuf_sh    closed  high_sh vdd_sh 0 sg13g2_buf_1
+vpd_sh     pd_sh   0      0
+vopen      open    0      0
+vclosed    closed  0      {vdd}
 
 xbias1  pd_sh n11 p11 r11 r11b ish1 f11 vref1 vdd_sh 0  bias
 xbias2  pd_sh n12 p12 r12 r12b ish2 f12 vref2 vdd_sh 0  bias
@@ -107,12 +106,6 @@ vinj5      x5  y5     dc 0 ac 0
 iinj5      0   x5     dc 0 ac 0
 
 .control
-set num_threads=1
-
-* Another fragment's .control can leave reltol at 1e-4. The operating point of
-* these copies then fails at slow_cold and falls back to a transient one, which
-* stops long before QUIET has charged through its 20 Mohm.
-option reltol=1e-3
 save v(x1) v(y1) v(x2) v(y2) v(x3) v(y3) v(x4) v(y4) v(x5) v(y5) i(vinj1) i(vinj2) i(vinj3) i(vinj4) i(vinj5)
 
 * ------------------------------------------------------------------------------
