@@ -42,7 +42,7 @@ xbias   ICSAN PB ICSAP NF PF NS SRST SRSTB VDD VSS  csa_bias
 xamp    GATE OUT CG NF PF VDD VSS                   csa_amp
 xrep  NF PF ICSAP VR VR RCG VDD VSS  csa_replica
 xfb  IN OUT SRST SRSTB VR IRST VDD VSS  csa_feedback
-xrb  IRST IRSTB VR SRSTB NF VDD VSS  csa_replica_boost
+xrb  IRST IRSTB VR SRSTB VDD VDD VSS  csa_replica_boost
 
 * ------------------------------------------------------------------------------
 * Tian probe and loads
@@ -70,7 +70,7 @@ xboost_b  FOLD_B BOOST_B NF_B VDD VSS                                  csa_boost
 xlboost_b LOADC_B PG_B NF_B VDD VSS                                    csa_load_booster
 xrep_b  NF_B PF_B ICSAP_B VR_B VR_B RCG_B VDD VSS  csa_replica
 xfb_b  IN_B OUT_B SRST SRSTB_B VR_B IRST_B VDD VSS  csa_feedback
-xrb_b  IRST_B IRSTB_B VR_B SRSTB_B NF_B VDD VSS  csa_replica_boost
+xrb_b  IRST_B IRSTB_B VR_B SRSTB_B VDD VDD VSS  csa_replica_boost
 vprobe_b  BOOST_B CG_B  dc 0 ac 0
 iprobe_b  0     BOOST_B dc 0 ac 0
 cdet_b    IN_B  VSS     {cdet}
@@ -87,7 +87,7 @@ xboost_l  FOLD_L CG_L NF_L VDD VSS                                     csa_boost
 xlboost_l LOADC_L BOOST_L NF_L VDD VSS                                 csa_load_booster
 xrep_l  NF_L PF_L ICSAP_L VR_L VR_L RCG_L VDD VSS  csa_replica
 xfb_l  IN_L OUT_L SRST SRSTB_L VR_L IRST_L VDD VSS  csa_feedback
-xrb_l  IRST_L IRSTB_L VR_L SRSTB_L NF_L VDD VSS  csa_replica_boost
+xrb_l  IRST_L IRSTB_L VR_L SRSTB_L VDD VDD VSS  csa_replica_boost
 vprobe_l  BOOST_L PG_L  dc 0 ac 0
 iprobe_l  0     BOOST_L dc 0 ac 0
 cdet_l    IN_L  VSS     {cdet}

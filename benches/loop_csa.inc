@@ -34,7 +34,7 @@ xbias_a   ICSAN_A PB_A ICSAP_A NF_A PF_A NS_A SRSTLOW SRSTB_A VDD VSS  csa_bias
 xamp_a    GATE_A OUT_A CG_A NF_A PF_A VDD VSS                          csa_amp
 xrep_a  NF_A PF_A ICSAP_A VR_A VR_A RCG_A VDD VSS  csa_replica
 xfb_a  IN_A OUT_A SRSTLOW SRSTB_A VR_A IRST_A VDD VSS  csa_feedback
-xrb_a  IRST_A IRSTB_A VR_A SRSTB_A NF_A VDD VSS  csa_replica_boost
+xrb_a  IRST_A IRSTB_A VR_A SRSTB_A VDD VDD VSS  csa_replica_boost
 vprobe_a  IN_A  GATE_A  dc 0 ac 0
 iprobe_a  0     IN_A    dc 0 ac 0
 cdet_a    IN_A  VSS     {cdet}
@@ -55,7 +55,7 @@ xbias_s   ICSAN_S PB_S ICSAP_S NF_S PF_S NS_S SRSTHI SRSTB_S VDD VSS   csa_bias
 xamp_s    GATE_S OUT_S CG_S NF_S PF_S VDD VSS                          csa_amp
 xrep_s  NF_S PF_S ICSAP_S VR_S VR_S RCG_S VDD VSS  csa_replica
 xfb_s  IN_S OUT_S SRSTHI SRSTB_S VR_S IRST_S VDD VSS  csa_feedback
-xrb_s  IRST_S IRSTB_S VR_S SRSTB_S NF_S VDD VSS  csa_replica_boost
+xrb_s  IRST_S IRSTB_S VR_S SRSTB_S VDD VDD VSS  csa_replica_boost
 vprobe_s  IN_S  GATE_S  dc 0 ac 0
 iprobe_s  0     IN_S    dc 0 ac 0
 cdet_s    IN_S  VSS     {cdet}
@@ -78,7 +78,7 @@ xboost_b  FOLD_B BOOST_B NF_B VDD VSS                                  csa_boost
 xlboost_b LOADC_B PG_B NF_B VDD VSS                                    csa_load_booster
 xrep_b  NF_B PF_B ICSAP_B VR_B VR_B RCG_B VDD VSS  csa_replica
 xfb_b  IN_B OUT_B SRSTLOW SRSTB_B VR_B IRST_B VDD VSS  csa_feedback
-xrb_b  IRST_B IRSTB_B VR_B SRSTB_B NF_B VDD VSS  csa_replica_boost
+xrb_b  IRST_B IRSTB_B VR_B SRSTB_B VDD VDD VSS  csa_replica_boost
 vprobe_b  BOOST_B CG_B  dc 0 ac 0
 iprobe_b  0     BOOST_B dc 0 ac 0
 cdet_b    IN_B  VSS     {cdet}
@@ -101,7 +101,7 @@ xboost_l  FOLD_L CG_L NF_L VDD VSS                                     csa_boost
 xlboost_l LOADC_L BOOST_L NF_L VDD VSS                                 csa_load_booster
 xrep_l  NF_L PF_L ICSAP_L VR_L VR_L RCG_L VDD VSS  csa_replica
 xfb_l  IN_L OUT_L SRSTLOW SRSTB_L VR_L IRST_L VDD VSS  csa_feedback
-xrb_l  IRST_L IRSTB_L VR_L SRSTB_L NF_L VDD VSS  csa_replica_boost
+xrb_l  IRST_L IRSTB_L VR_L SRSTB_L VDD VDD VSS  csa_replica_boost
 vprobe_l  BOOST_L PG_L  dc 0 ac 0
 iprobe_l  0     BOOST_L dc 0 ac 0
 cdet_l    IN_L  VSS     {cdet}
@@ -122,7 +122,7 @@ xbias_r   ICSAN_R PB_R ICSAP_R NF_R PF_R NS_R SRSTLOW SRSTB_R VDD VSS  csa_bias
 xamp_r    IN_R OUT_R CG_R NF_R PF_R VDD VSS                            csa_amp
 xrep_r  NF_R PF_R ICSAP_R VR_R SENSE_R RCG_R VDD VSS  csa_replica
 xfb_r  IN_R OUT_R SRSTLOW SRSTB_R VR_R IRST_R VDD VSS  csa_feedback
-xrb_r  IRST_R IRSTB_R VR_R SRSTB_R NF_R VDD VSS  csa_replica_boost
+xrb_r  IRST_R IRSTB_R VR_R SRSTB_R VDD VDD VSS  csa_replica_boost
 vprobe_r  VR_R  SENSE_R dc 0 ac 0
 iprobe_r  0     VR_R    dc 0 ac 0
 cdet_r    IN_R  VSS     {cdet}

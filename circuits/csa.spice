@@ -170,7 +170,7 @@ xrrsrc  RSRC   VSS  VSS         rppd w=4u l=31.1u                    $ 0.1 V lik
 xrcasc  VR     RCG  RFOLD  VSS  sg13_lv_nmos w=19.2u l=1u ng=2       $ 1/25 of the cascode
 xrload  RLOADC PB   VDD    VDD  sg13_lv_pmos w=80u l=2u ng=16        $ sixteen load fingers, 1/22
 xrloadc VR     PC   RLOADC VDD  sg13_lv_pmos w=40u l=2u ng=8
-xrcomp  VR     VSS  cap_cmim w=14.2u l=14.2u                         $ 0.3 pF, dominant pole of the copy
+xrcomp  VR     VSS  cap_cmim w=28.4u l=28.4u                         $ 1.2 pF, dominant pole of the copy under its own booster
 
 * cascode booster, one finger of xbin at its current density
 xrbin   RCG    RFOLD VDD   VDD  sg13_lv_pmos w=3u l=3u

@@ -95,14 +95,15 @@ as they stand are those of the README.
    not track IRST over the corners, and its 30 gates stay on IRST after SRST
    opens. IRST then relaxes over hundreds of us, and at fast_hot four of ten
    mismatch samples were about 40 mV off 40 us after PD fell (wakeup,
-   fast_hot, ten samples). This is not fixed.
+   fast_hot, ten samples). Note 1.18 gives the fix.
 
 1.15 Floating resistor lines in power-down
    Once the gate-filter resistors were ten-segment lines, their inner nodes
    floated in power-down and the channel bench's operating point failed at
    ss and 1.08 V, or stopped at 201 ns with a too small timestep (channel,
-   slow_cold and slow_hot). The channel and core benches give every node
-   1e15 ohm to ground.
+   slow_cold and slow_hot). The channel and core benches then gave every
+   node 1e15 ohm to ground. That shunt has been removed, because notes 1.19
+   and 1.20 define every node in circuit.
 
 1.16 Fold booster latched in an awake operating point
    Awake from the operating point, the CSA has a second DC solution with
@@ -115,8 +116,69 @@ as they stand are those of the README.
    0.67 mV) but left slow_cold to a short transient operating point
    (2.49 mV), and did not help the core bench. Neither is kept. A woken
    channel never lands there at any corner, and after 100 fC the gain is
-   still moving back at 150 us at every corner (recovery). A floor on CG, so that the latched solution no
-   longer exists, is the fix still to be drawn.
+   still moving back at 150 us at every corner (recovery). Note 1.17 gives
+   the fix.
+
+1.17 Replica on the amplifier's cascode gate
+   The replica's cascode shared CG, so a collapsed CG took the replica
+   output VR, and with it IRST and the reset's reference, to the rail, and
+   the latched state held itself. The replica is now a 1/25 copy with a
+   1/20 copy of the fold booster on its own cascode gate RCG, so VR returns
+   within 0.1 to 0.2 us after the latched node values are released
+   (latch_release, five corners). At 1/200 the single-finger replica input
+   gave VR - IN a sigma of 2.35 mV at slow_cold. Its eight fingers now give
+   about 0.9 mV, and its sink was set at typical for VR - IN of -0.7 mV.
+
+1.18 Replica bank on its own node
+   The 30 replica units of the boost bank now sit on IRSTB, which a PMOS
+   switch joins to IRST only while SRST is high or the bias is down. Their
+   current comes from 30 output cells of the IRST chain itself (xrstb), so
+   bank and replica run at one density and IRST needs no move when the
+   switch opens. Awake, IRSTB is pulled to VSS, IRST carries no extra gate,
+   and the bank's current goes to ground. The wake-up baseline error then
+   read 0.24 to 1.59 mV at the five corners (wakeup).
+
+1.19 Nodes held by femtoamperes
+   With SRST low and PD high, as the sequencer leaves them at the operating
+   point of the channel bench, the CSA input was held by gate leakage alone,
+   and the channel's operating point went to the transient fallback at
+   slow_cold and slow_cold_high (channel). CG floated in power-down, and so
+   did the node between the two series PMOS of the old power-down hold.
+   Every such node now has a device that defines it: a trickle of two long
+   PMOS on CG and on RCG, a weak sink on the CSA output while the bias is
+   down, the bank switch closed while the bias is down, and the power-down
+   states of note 3.8. The cascode gate also got a floor about 0.4 V under
+   RCG (xfloor). Without it, gmin stepping failed for whole-channel decks at
+   slow_cold and slow_hot, where it passed for the analog channel alone,
+   because the CSA rails while gmin rules its input and CG then collapses.
+   With the floor every operating point of the pulse, wakeup, channel and
+   latch_release benches converged by gmin stepping at the five corners.
+
+1.20 Reset in two series halves
+   The reset transistor was 14 um long, beyond the model's 10 um. Two 6.5u
+   halves in series carried 30% less than one 14u device, and tau_f rose to
+   25.9 us at slow_hot (pulse), because the kit's weak-inversion current
+   falls only as about L^-0.56. The reset is one 2u/10u device, which gives
+   tau_f 6.6 to 16.9 us at the five corners and 13.0 to 17.7 us in ten
+   samples at slow_cold and slow_cold_high (pulse).
+
+1.21 Latched node values released
+   Released by .ic from the latched node values, the CSA is no longer
+   held, but its loop cannot come back within 10 us. The input sits
+   15.7 mV under its DC level, about 100 fC, and the output at the rail
+   cannot take that charge, so it waits for the subthreshold reset, which
+   carries a fraction of a nA. CG, VR and IN come back after 121 to 310 us
+   and the output after 140 to 384 us (latch_release, five corners). Two
+   further designs were tried. A clamp from the output to the load cascode
+   gate kept the output 0.16 V off the rail but left the input 40 to 90 mV
+   low for hundreds of us. An overload reset, which compared CG with RCG
+   and closed the reset switch and the bias bypasses for 2 to 3 us, brought
+   the loop back within 0.15 to 0.7 us at four corners and 16 us at
+   fast_hot, but its loop through the CSA sent every operating point to
+   source stepping, because the CSA rails while gmin rules its input and
+   the detector then acts. Neither is kept. The charge needs a large-signal
+   discharge across Cf.
+
 
 2. Shaper
 =========
@@ -231,6 +293,17 @@ as they stand are those of the README.
    lowers the swings, and the integrator capacitors were recentred to a
    0.98 us peak at typical from the simulated peak.
 
+2.20 Integrator input stage near the end of its range
+   The linearity rose to 2.10% at ff, -20 C and 1.32 V (pulse, fast_hot at
+   temp = -20), off every corner. Stage by stage, the CSA and the
+   differentiator stayed within 0.3% from 0.1 to 1 fC, but the second
+   integrator's output fell 10.6% short. Its input transconductor carries
+   1 uA in each branch across Rs, so 72 mV of input came near the end of
+   its range. With an ideal integrating capacitor nothing changed. Each
+   integrator's input transconductor now runs at twice the current with Rs
+   195u, which keeps its Gm, and the linearity is 0.004 to 0.54% at the five
+   corners and 0.06% at ff, -20 C (pulse).
+
 3. Reference and follower
 =========================
 
@@ -267,6 +340,17 @@ as they stand are those of the README.
 3.7 Follower baseline spread
    The 20u/0.5u follower at 20 uA gave a baseline of 0.235 to 0.414 V across
    corners. A 20u/2u follower at 10 uA cuts the spread of its VGS to 0.09 V.
+
+3.8 IRST chain in power-down
+   IRST and IRSTB are held at VDD in power-down. With the gated rail at
+   VSS, the chain's output cells, in wells on the rail, clamped IRST one
+   junction above it (0.71 V at slow_hot), and with their gate pulled to
+   VSS they fed the rail instead. Held at VDD, rstp took microseconds to
+   slew down on the chain's 25 nA after every wake-up, and the wake-up
+   baseline error at typical rose from 0.63 to 1.02 mV (wakeup). The rail is
+   now held at VDD in power-down, the cells sit in wells on VDD, and a weak
+   pull-down sets rstp a little under its working value, from where the
+   diode pulls it up at once.
 
 4. Sequencer and benches
 ========================
