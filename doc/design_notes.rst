@@ -180,6 +180,17 @@ as they stand are those of the README.
    discharge across Cf.
 
 
+1.22 Devices outside the model range
+   The kit's lv MOS corner library gives the model's range as L 0.13 to
+   10 um and W 0.15 to 10 um a finger. The bias core, shaper and follower had
+   fingers of 16 to 80 um and the CSA a 16 um bypass finger. Each is now
+   split by ng with its copies split alike, and the follower is 30u in three
+   fingers, which keeps its baseline within 4 mV. The 14 um reset is note
+   1.20. The warning that a voltage exceeds vmax on the kit's resistors comes
+   only from the solver's trial voltages before an operating point is found:
+   r3_cmc takes vmax as a warning threshold of 9.9e9 V, outside its
+   equations, and no solved circuit holds a resistor end outside the supply.
+
 2. Shaper
 =========
 
