@@ -18,7 +18,7 @@ vsupply vdd  0    {vdd}
 vpd     pd   0    0
 vrstsrc rsts 0    0.6
 
-xbias  pd icsan icsap irst irstb ish isf vref vdd 0  bias
+xbias   pd icsan icsap irst irstb ish isf vref vdd 0  bias
 
 * ------------------------------------------------------------------------------
 * Stand-in loads

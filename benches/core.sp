@@ -27,11 +27,12 @@ vsrst   SRST    VSS     0
 * ------------------------------------------------------------------------------
 * Reference and CSA blocks
 * ------------------------------------------------------------------------------
-* The core sits between its own boosters, bias mirrors, replica, replica boost
-* and feedback network. The charge loop is broken at the amplifier input by the probe, so
-* the DC operating point is still set by the reset transistor.
+* The core sits between its own boosters, bias mirrors, replica, replica
+* boost and feedback network. The charge loop is broken at the amplifier
+* input by the probe, so the DC operating point is still set by the reset
+* transistor.
 
-xref  PD ICSAN ICSAP IRST IRSTB ISH ISF VREF VDD VSS  bias
+xref      PD ICSAN ICSAP IRST IRSTB ISH ISF VREF VDD VSS                 bias
 xish    ISH     ISH     VSS VSS  sg13_lv_nmos w=20u l=2u
 xisf    ISF     ISF     VSS VSS  sg13_lv_nmos w=4u l=1u
 xw_icsan ICSAN  VSS     cparasitic c=10f
@@ -40,9 +41,9 @@ xw_irst  IRST   VSS     cparasitic c=10f
 
 xbias   ICSAN PB ICSAP NF PF NS SRST SRSTB VDD VSS  csa_bias
 xamp    GATE OUT CG NF PF VDD VSS                   csa_amp
-xrep  NF PF ICSAP VR VR RCG VDD VSS  csa_replica
-xfb  IN OUT SRST SRSTB VR IRST VDD VSS  csa_feedback
-xrb  IRST IRSTB VR SRSTB VDD VDD VSS  csa_replica_boost
+xrep      NF PF ICSAP VR VR RCG VDD VSS                                  csa_replica
+xfb       IN OUT SRST SRSTB VR IRST VDD VSS                              csa_feedback
+xrb       IRST IRSTB VR SRSTB VDD VDD VSS                                csa_replica_boost
 
 * ------------------------------------------------------------------------------
 * Tian probe and loads
@@ -61,16 +62,16 @@ xw_out  OUT     VSS     cparasitic c=30f
 * Copy B has the probe in the fold booster loop and copy L in the load booster
 * loop, each with its own reference.
 
-xref_b  PD ICSAN_B ICSAP_B IRST_B IRSTB_B ISH_B ISF_B VREF_B VDD VSS  bias
+xref_b    PD ICSAN_B ICSAP_B IRST_B IRSTB_B ISH_B ISF_B VREF_B VDD VSS   bias
 xish_b    ISH_B ISH_B VSS VSS  sg13_lv_nmos w=20u l=2u
 xisf_b    ISF_B ISF_B VSS VSS  sg13_lv_nmos w=4u l=1u
 xbias_b   ICSAN_B PB_B ICSAP_B NF_B PF_B NS_B SRST SRSTB_B VDD VSS     csa_bias
 xcore_b   IN_B OUT_B FOLD_B CG_B LOADC_B PG_B NF_B PF_B VDD VSS        csa_core
 xboost_b  FOLD_B BOOST_B NF_B VDD VSS                                  csa_booster
 xlboost_b LOADC_B PG_B NF_B VDD VSS                                    csa_load_booster
-xrep_b  NF_B PF_B ICSAP_B VR_B VR_B RCG_B VDD VSS  csa_replica
-xfb_b  IN_B OUT_B SRST SRSTB_B VR_B IRST_B VDD VSS  csa_feedback
-xrb_b  IRST_B IRSTB_B VR_B SRSTB_B VDD VDD VSS  csa_replica_boost
+xrep_b    NF_B PF_B ICSAP_B VR_B VR_B RCG_B VDD VSS                      csa_replica
+xfb_b     IN_B OUT_B SRST SRSTB_B VR_B IRST_B VDD VSS                    csa_feedback
+xrb_b     IRST_B IRSTB_B VR_B SRSTB_B VDD VDD VSS                        csa_replica_boost
 vprobe_b  BOOST_B CG_B  dc 0 ac 0
 iprobe_b  0     BOOST_B dc 0 ac 0
 cdet_b    IN_B  VSS     {cdet}
@@ -78,16 +79,16 @@ xcd_b     OUT_B VIRT_B  cap_cmim w=28.3u l=28.3u
 vvirt_b   VIRT_B VSS    0.55
 xw_b      OUT_B VSS     cparasitic c=30f
 
-xref_l  PD ICSAN_L ICSAP_L IRST_L IRSTB_L ISH_L ISF_L VREF_L VDD VSS  bias
+xref_l    PD ICSAN_L ICSAP_L IRST_L IRSTB_L ISH_L ISF_L VREF_L VDD VSS   bias
 xish_l    ISH_L ISH_L VSS VSS  sg13_lv_nmos w=20u l=2u
 xisf_l    ISF_L ISF_L VSS VSS  sg13_lv_nmos w=4u l=1u
 xbias_l   ICSAN_L PB_L ICSAP_L NF_L PF_L NS_L SRST SRSTB_L VDD VSS     csa_bias
 xcore_l   IN_L OUT_L FOLD_L CG_L LOADC_L PG_L NF_L PF_L VDD VSS        csa_core
 xboost_l  FOLD_L CG_L NF_L VDD VSS                                     csa_booster
 xlboost_l LOADC_L BOOST_L NF_L VDD VSS                                 csa_load_booster
-xrep_l  NF_L PF_L ICSAP_L VR_L VR_L RCG_L VDD VSS  csa_replica
-xfb_l  IN_L OUT_L SRST SRSTB_L VR_L IRST_L VDD VSS  csa_feedback
-xrb_l  IRST_L IRSTB_L VR_L SRSTB_L VDD VDD VSS  csa_replica_boost
+xrep_l    NF_L PF_L ICSAP_L VR_L VR_L RCG_L VDD VSS                      csa_replica
+xfb_l     IN_L OUT_L SRST SRSTB_L VR_L IRST_L VDD VSS                    csa_feedback
+xrb_l     IRST_L IRSTB_L VR_L SRSTB_L VDD VDD VSS                        csa_replica_boost
 vprobe_l  BOOST_L PG_L  dc 0 ac 0
 iprobe_l  0     BOOST_L dc 0 ac 0
 cdet_l    IN_L  VSS     {cdet}

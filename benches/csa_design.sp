@@ -41,7 +41,7 @@ xbuf_pw PDW     PDIN    VDD VSS  sg13g2_buf_1
 * SRST is released at trel with the bias already settled, so the output step
 * at trel comes from the filter bypass and the reset switch alone.
 
-xref  PD ICSAN ICSAP IRST IRSTB ISH ISF VREF VDD VSS  bias
+xref    PD ICSAN ICSAP IRST IRSTB ISH ISF VREF VDD VSS  bias
 xish    ISH     ISH     VSS VSS  sg13_lv_nmos w=20u l=2u
 xisf    ISF     ISF     VSS VSS  sg13_lv_nmos w=4u l=1u
 xw_icsan ICSAN  VSS     cparasitic c=10f
@@ -68,7 +68,7 @@ xw_load OUT     VSS     cparasitic c=10f
 * Device under test
 * ------------------------------------------------------------------------------
 
-xcsa  IN OUT SRST ICSAN ICSAP IRST IRSTB VDDCSA VSS  csa
+xcsa    IN OUT SRST ICSAN ICSAP IRST IRSTB VDDCSA VSS  csa
 
 * ------------------------------------------------------------------------------
 * Wake-up copy
@@ -77,7 +77,7 @@ xcsa  IN OUT SRST ICSAN ICSAP IRST IRSTB VDDCSA VSS  csa
 * operating point and releases it at twake. Its SRST opens with the first
 * copy's, so the first copy gives the settled levels that it must reach.
 
-xrefw  PDW ICSANW ICSAPW IRSTW IRSTBW ISHW ISFW VREFW VDD VSS  bias
+xrefw   PDW ICSANW ICSAPW IRSTW IRSTBW ISHW ISFW VREFW VDD VSS  bias
 xishw   ISHW    ISHW    VSS VSS  sg13_lv_nmos w=20u l=2u
 xisfw   ISFW    ISFW    VSS VSS  sg13_lv_nmos w=4u l=1u
 xw_icsanw ICSANW VSS    cparasitic c=10f
@@ -88,7 +88,7 @@ xcdw    OUTW    VIRTUALW cap_cmim w=28.3u l=28.3u
 vvirtw  VIRTUALW VSS    0.55
 xw_loadw OUTW   VSS     cparasitic c=10f
 vcsaw   VDD     VDDCSAW 0
-xcsaw  INW OUTW SRST ICSANW ICSAPW IRSTW IRSTBW VDDCSAW VSS  csa
+xcsaw   INW OUTW SRST ICSANW ICSAPW IRSTW IRSTBW VDDCSAW VSS  csa
 
 .control
 set num_threads=1

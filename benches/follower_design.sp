@@ -21,7 +21,7 @@ vsupply vdd  0    {vdd}
 vpdin   pdin 0    pwl(0 0 16u 0 16.001u {vdd})
 xbuffer pd   pdin vdd 0 sg13g2_buf_1
 vmbias  vdd  vddb 0
-xbias  pd icsan icsap irst irstb ish isf vref vddb 0  bias
+xbias   pd icsan icsap irst irstb ish isf vref vddb 0  bias
 
 xlcsan  icsan icsan 0    0    sg13_lv_nmos w=3u  l=1u
 xlcsap  icsap icsap vdd  vdd  sg13_lv_pmos w=20u l=2u

@@ -28,13 +28,13 @@ vsrsthi SRSTHI  VSS     {vdd}
 * Charge loop, SRST open
 * ------------------------------------------------------------------------------
 
-xref_a  PD ICSAN_A ICSAP_A IRST_A IRSTB_A ISH_A ISF_A VREF_A VDD VSS  bias
+xref_a    PD ICSAN_A ICSAP_A IRST_A IRSTB_A ISH_A ISF_A VREF_A VDD VSS   bias
 xisf_a    ISF_A ISF_A VSS VSS  sg13_lv_nmos w=4u l=1u
 xbias_a   ICSAN_A PB_A ICSAP_A NF_A PF_A NS_A SRSTLOW SRSTB_A VDD VSS  csa_bias
 xamp_a    GATE_A OUT_A CG_A NF_A PF_A VDD VSS                          csa_amp
-xrep_a  NF_A PF_A ICSAP_A VR_A VR_A RCG_A VDD VSS  csa_replica
-xfb_a  IN_A OUT_A SRSTLOW SRSTB_A VR_A IRST_A VDD VSS  csa_feedback
-xrb_a  IRST_A IRSTB_A VR_A SRSTB_A VDD VDD VSS  csa_replica_boost
+xrep_a    NF_A PF_A ICSAP_A VR_A VR_A RCG_A VDD VSS                      csa_replica
+xfb_a     IN_A OUT_A SRSTLOW SRSTB_A VR_A IRST_A VDD VSS                 csa_feedback
+xrb_a     IRST_A IRSTB_A VR_A SRSTB_A VDD VDD VSS                        csa_replica_boost
 vprobe_a  IN_A  GATE_A  dc 0 ac 0
 iprobe_a  0     IN_A    dc 0 ac 0
 cdet_a    IN_A  VSS     {cdet}
@@ -49,13 +49,13 @@ xw_da     DIFF_A VSS    cparasitic c=10f
 * Charge loop, SRST closed
 * ------------------------------------------------------------------------------
 
-xref_s  PD ICSAN_S ICSAP_S IRST_S IRSTB_S ISH_S ISF_S VREF_S VDD VSS  bias
+xref_s    PD ICSAN_S ICSAP_S IRST_S IRSTB_S ISH_S ISF_S VREF_S VDD VSS   bias
 xisf_s    ISF_S ISF_S VSS VSS  sg13_lv_nmos w=4u l=1u
 xbias_s   ICSAN_S PB_S ICSAP_S NF_S PF_S NS_S SRSTHI SRSTB_S VDD VSS   csa_bias
 xamp_s    GATE_S OUT_S CG_S NF_S PF_S VDD VSS                          csa_amp
-xrep_s  NF_S PF_S ICSAP_S VR_S VR_S RCG_S VDD VSS  csa_replica
-xfb_s  IN_S OUT_S SRSTHI SRSTB_S VR_S IRST_S VDD VSS  csa_feedback
-xrb_s  IRST_S IRSTB_S VR_S SRSTB_S VDD VDD VSS  csa_replica_boost
+xrep_s    NF_S PF_S ICSAP_S VR_S VR_S RCG_S VDD VSS                      csa_replica
+xfb_s     IN_S OUT_S SRSTHI SRSTB_S VR_S IRST_S VDD VSS                  csa_feedback
+xrb_s     IRST_S IRSTB_S VR_S SRSTB_S VDD VDD VSS                        csa_replica_boost
 vprobe_s  IN_S  GATE_S  dc 0 ac 0
 iprobe_s  0     IN_S    dc 0 ac 0
 cdet_s    IN_S  VSS     {cdet}
@@ -70,15 +70,15 @@ xw_ds     DIFF_S VSS    cparasitic c=10f
 * Fold booster loop
 * ------------------------------------------------------------------------------
 
-xref_b  PD ICSAN_B ICSAP_B IRST_B IRSTB_B ISH_B ISF_B VREF_B VDD VSS  bias
+xref_b    PD ICSAN_B ICSAP_B IRST_B IRSTB_B ISH_B ISF_B VREF_B VDD VSS   bias
 xisf_b    ISF_B ISF_B VSS VSS  sg13_lv_nmos w=4u l=1u
 xbias_b   ICSAN_B PB_B ICSAP_B NF_B PF_B NS_B SRSTLOW SRSTB_B VDD VSS  csa_bias
 xcore_b   IN_B OUT_B FOLD_B CG_B LOADC_B PG_B NF_B PF_B VDD VSS        csa_core
 xboost_b  FOLD_B BOOST_B NF_B VDD VSS                                  csa_booster
 xlboost_b LOADC_B PG_B NF_B VDD VSS                                    csa_load_booster
-xrep_b  NF_B PF_B ICSAP_B VR_B VR_B RCG_B VDD VSS  csa_replica
-xfb_b  IN_B OUT_B SRSTLOW SRSTB_B VR_B IRST_B VDD VSS  csa_feedback
-xrb_b  IRST_B IRSTB_B VR_B SRSTB_B VDD VDD VSS  csa_replica_boost
+xrep_b    NF_B PF_B ICSAP_B VR_B VR_B RCG_B VDD VSS                      csa_replica
+xfb_b     IN_B OUT_B SRSTLOW SRSTB_B VR_B IRST_B VDD VSS                 csa_feedback
+xrb_b     IRST_B IRSTB_B VR_B SRSTB_B VDD VDD VSS                        csa_replica_boost
 vprobe_b  BOOST_B CG_B  dc 0 ac 0
 iprobe_b  0     BOOST_B dc 0 ac 0
 cdet_b    IN_B  VSS     {cdet}
@@ -93,15 +93,15 @@ xw_db     DIFF_B VSS    cparasitic c=10f
 * Load booster loop
 * ------------------------------------------------------------------------------
 
-xref_l  PD ICSAN_L ICSAP_L IRST_L IRSTB_L ISH_L ISF_L VREF_L VDD VSS  bias
+xref_l    PD ICSAN_L ICSAP_L IRST_L IRSTB_L ISH_L ISF_L VREF_L VDD VSS   bias
 xisf_l    ISF_L ISF_L VSS VSS  sg13_lv_nmos w=4u l=1u
 xbias_l   ICSAN_L PB_L ICSAP_L NF_L PF_L NS_L SRSTLOW SRSTB_L VDD VSS  csa_bias
 xcore_l   IN_L OUT_L FOLD_L CG_L LOADC_L PG_L NF_L PF_L VDD VSS        csa_core
 xboost_l  FOLD_L CG_L NF_L VDD VSS                                     csa_booster
 xlboost_l LOADC_L BOOST_L NF_L VDD VSS                                 csa_load_booster
-xrep_l  NF_L PF_L ICSAP_L VR_L VR_L RCG_L VDD VSS  csa_replica
-xfb_l  IN_L OUT_L SRSTLOW SRSTB_L VR_L IRST_L VDD VSS  csa_feedback
-xrb_l  IRST_L IRSTB_L VR_L SRSTB_L VDD VDD VSS  csa_replica_boost
+xrep_l    NF_L PF_L ICSAP_L VR_L VR_L RCG_L VDD VSS                      csa_replica
+xfb_l     IN_L OUT_L SRSTLOW SRSTB_L VR_L IRST_L VDD VSS                 csa_feedback
+xrb_l     IRST_L IRSTB_L VR_L SRSTB_L VDD VDD VSS                        csa_replica_boost
 vprobe_l  BOOST_L PG_L  dc 0 ac 0
 iprobe_l  0     BOOST_L dc 0 ac 0
 cdet_l    IN_L  VSS     {cdet}
@@ -116,13 +116,13 @@ xw_dl     DIFF_L VSS    cparasitic c=10f
 * Input replica loop
 * ------------------------------------------------------------------------------
 
-xref_r  PD ICSAN_R ICSAP_R IRST_R IRSTB_R ISH_R ISF_R VREF_R VDD VSS  bias
+xref_r    PD ICSAN_R ICSAP_R IRST_R IRSTB_R ISH_R ISF_R VREF_R VDD VSS   bias
 xisf_r    ISF_R ISF_R VSS VSS  sg13_lv_nmos w=4u l=1u
 xbias_r   ICSAN_R PB_R ICSAP_R NF_R PF_R NS_R SRSTLOW SRSTB_R VDD VSS  csa_bias
 xamp_r    IN_R OUT_R CG_R NF_R PF_R VDD VSS                            csa_amp
-xrep_r  NF_R PF_R ICSAP_R VR_R SENSE_R RCG_R VDD VSS  csa_replica
-xfb_r  IN_R OUT_R SRSTLOW SRSTB_R VR_R IRST_R VDD VSS  csa_feedback
-xrb_r  IRST_R IRSTB_R VR_R SRSTB_R VDD VDD VSS  csa_replica_boost
+xrep_r    NF_R PF_R ICSAP_R VR_R SENSE_R RCG_R VDD VSS                   csa_replica
+xfb_r     IN_R OUT_R SRSTLOW SRSTB_R VR_R IRST_R VDD VSS                 csa_feedback
+xrb_r     IRST_R IRSTB_R VR_R SRSTB_R VDD VDD VSS                        csa_replica_boost
 vprobe_r  VR_R  SENSE_R dc 0 ac 0
 iprobe_r  0     VR_R    dc 0 ac 0
 cdet_r    IN_R  VSS     {cdet}
@@ -139,7 +139,7 @@ xw_dr     DIFF_R VSS    cparasitic c=10f
 * The outputs go into diode loads like those of the blocks, which leave the
 * core loop as it is in the channel.
 
-xref_q  PD ICSAN_Q ICSAP_Q IRST_Q IRSTB_Q ISH_Q ISF_Q VREF_Q DRIVE_Q SHIFT_Q VDD VSS  bias_core
+xref_q    PD ICSAN_Q ICSAP_Q IRST_Q IRSTB_Q ISH_Q ISF_Q VREF_Q DRIVE_Q SHIFT_Q VDD VSS bias_core
 vprobe_q  DRIVE_Q SHIFT_Q dc 0 ac 0
 iprobe_q  0     DRIVE_Q dc 0 ac 0
 xicsan_q  ICSAN_Q ICSAN_Q VSS VSS  sg13_lv_nmos w=3u l=1u

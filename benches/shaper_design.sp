@@ -55,8 +55,8 @@ vin_awake  src_awake   0           pwl(0 0.6 41u 0.6 41.02u 0.60435)
 rsrc_wake  src_wake    in_wake     2k noisy=0
 rsrc_awake src_awake   in_awake    2k noisy=0
 
-xbias_wake  pd_wake nw pw rw rwb ish_wake fw vref_wake vdd 0  bias
-xbias_awake  pd_awake na pa ra rab ish_awake fa vref_awake vdd 0  bias
+xbias_wake pd_wake nw pw rw rwb ish_wake fw vref_wake vdd 0  bias
+xbias_awake pd_awake na pa ra rab ish_awake fa vref_awake vdd 0  bias
 xdn_wake    nw  nw  0   0   sg13_lv_nmos w=2u   l=1u
 xdn_awake   na  na  0   0   sg13_lv_nmos w=2u   l=1u
 xdp_wake    pw  pw  vdd vdd sg13_lv_pmos w=2u   l=1u

@@ -29,7 +29,7 @@ xbuffer pd pdin vdd 0 sg13g2_buf_1
 * ------------------------------------------------------------------------------
 
 vmvdd   vdd   vddb  0
-xbias  pd icsan icsap irst irstb ish isf vref vddb 0  bias
+xbias   pd icsan icsap irst irstb ish isf vref vddb 0  bias
 
 * ------------------------------------------------------------------------------
 * Stand-in loads
