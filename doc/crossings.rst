@@ -61,8 +61,9 @@ the CSA and the shaper, startup for the reference, follower_design for the
 follower, and the loop bench for every feedback loop). All figures come from
 the schematic, from one run of ``signoff sim
 crossings/decayshaper_crossings.toml pulse startup follower_design loop
---corner ... --samples 0 -j 2`` on the circuits of this commit. Every row
-that these benches hold was met at every crossing. The table gives the
+--corner ... --samples 0 -j 2`` on the circuits before the CSA's replica,
+reset bias and power-down state were rebuilt, and have not been rerun
+since. Every row that these benches hold was met at every crossing then. The table gives the
 figures, with the loop margins at 2, 5 and 8 pF.
 
 .. list-table::

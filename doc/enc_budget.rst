@@ -14,7 +14,9 @@ for it and no periodic analysis is needed.
 
 The figures below come from the extracted CSA core. They are the noise
 bench of the sign-off run that ``bash .ci/run`` made on a clean clone of
-commit df67ebd (the circuits and benches of this release), at each of the
+commit df67ebd (before the CSA's replica, reset bias and power-down state
+were rebuilt; that rebuild gave ENC 167.7 to 226.7 e- in the sign-off run
+of commit 6d833eb), at each of the
 five corners, which simulates Magic's C-only
 extraction of the drawn core (parallel fingers merged) inside the schematic
 channel, and were split by ``scripts/enc_budget.py``. The extracted input

@@ -77,7 +77,8 @@ within 2 % (2952.8 against 2952.3 uV rms). The ENC is ngspice's total divided
 by the 1 fC peak of the same deck. The results of ``make model-noise`` at 5 pF are given in the
 table below, beside the noise bench on the extracted core at typical (the
 sign-off run that ``bash .ci/run`` made on a clean clone of commit df67ebd,
-which has the circuits and benches of this release).
+before the CSA's replica, reset bias and power-down state were rebuilt; the
+model records have not been rerun since).
 
 .. list-table::
    :header-rows: 1

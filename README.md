@@ -23,52 +23,42 @@ CLK, PD --> [wake_sequencer] --+ SRST                         READY -->
 
 ## Results
 
-The datasheet, doc/datasheet.rst, gives every row of the sign-off with its
-least, typical and greatest figure, the behaviours that no row holds
-(overload recovery and supply rejection), the noise, the wake-up, the model
-and the layouts. The table below gives the binding rows of the
-specification at their worst corner of five, from the sign-off run that
-`bash .ci/run` made with an empty HOME on a clean clone of commit df67ebd,
-which has the circuits, benches and scripts of this commit. That run took
-19.9 minutes on 8 cores and 144.0 CPU-minutes (143.0 user, 1.0 system), of
-which the channel's spec checks took 1059 s beside the CSA core's 18 s.
-Every transistor figure is from the schematic of the channel with the drawn
-CSA core extracted (Magic's C-only extraction, parallel fingers merged) and
-the routed sequencer netlist.
+The table below gives the binding rows of the specification at their worst
+corner of five, from the sign-off run that `bash .ci/run` made with an empty
+HOME on a clean clone of commit 6d833eb, whose circuits and benches this
+commit keeps. That run took about 25 minutes on 8 cores and 161.3
+CPU-minutes (160.3 user, 1.1 system), and both configurations ended
+SIGNOFF OPEN. Every transistor figure is from the schematic of the channel
+with the drawn CSA core extracted (Magic's C-only extraction, parallel
+fingers merged) and the routed sequencer netlist.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| function | 60 to 140 mV | 94.8 mV | slow_hot | met |
-| enc | at most 250 e- | 230.5 e- | fast_hot | met |
-| peaking | 0.8 to 1.2 us | 1.136 us | slow_hot | met |
-| gain | 60 to 140 mV/fC | 96.2 mV/fC | slow_hot | met |
-| linearity | at most 2 % | 1.46 % | slow_cold_high | met |
-| wakeup_baseline | at most 2 mV | 1.92 mV | slow_cold_high | met, see below |
-| wakeup_gain | at most 2 % | 0.52 % | slow_hot | met, see below |
+| function | 60 to 140 mV | 95.3 mV | slow_hot | met |
+| enc | at most 250 e- | 226.7 e- | fast_hot | met |
+| peaking | 0.8 to 1.2 us | 1.126 us | slow_hot | met |
+| gain | 60 to 140 mV/fC | 95.7 mV/fC | slow_hot | met |
+| linearity | at most 2 % | 0.58 % | slow_hot | met |
+| wakeup_baseline | at most 2 mV | 1.45 mV | slow_cold_high | met |
+| wakeup_gain | at most 2 % | 0.23 % | fast_hot | met |
 | phase_margin, 2 to 8 pF | at least 55 deg | 74.1 deg | slow_cold_high, 2 pF | met |
 | power | at most 3 mW | 1.77 mW | typical | met |
-| model_agreement | at most 5 % | 1.42 % | fast_hot | met (model against the channel) |
+| model_agreement | at most 5 % | 1.39 % | slow_hot | met (model against the channel) |
 | logic_setup_slack, logic_hold_slack | at least 0 ns | 88.07 ns, 0.102 ns | flow | met (routed layout) |
 | logic_routing | 0 violations | 0 | flow | met |
-| enc_stretch (stretch) | at most 150 e- | 230.5 e- | fast_hot | missed, gates nothing |
-| pd_current at 85 C (stretch) | at most 1 uA | 10.9 uA | fast_hot | missed, gates nothing |
+| enc_stretch (stretch) | at most 150 e- | 226.7 e- | fast_hot | missed, gates nothing |
+| pd_current, pd_current_85 (stretch) | at most 1 uA | 14.4 uA | fast_hot | missed, gates nothing |
 
-The wake-up rows are met on this netlist, but they rest on a fault of the
-CSA that is still open. The channel and wakeup benches reach their
-operating point only by ngspice's transient fallback, and the CSA has a
-second, latched state, so the order of the netlist's elements decides which
-state a run finds. With Magic's own element order the same circuits read
-30.6 mV and 372% at slow_hot, so make layout now writes the extracted core
-in a fixed order.
-
-The rows of the project's own, the mismatch rows and the drawn core's row
-are in the datasheet's section 4. Of them, reset_decay (slow_cold_high,
-where the 1 fC step does not fall by 1/e within the record),
-wake_baseline_mismatch and wake_gain_mismatch (one fast_hot sample) and the
-core's open_loop_gain (fast_hot) are not met. Every open item is listed in
-signoff/pending with its best figure, the ENC budget is in
-doc/enc_budget.rst, and the runs at the crossings of the specified ranges
-are recorded in doc/crossings.rst.
+The rows of the project's own that the same run missed are latch_release
+(the CSA started from the node values of its former latched state takes
+122 to 358 us, not 10 us, to bring its loop back), rest_drift (0.068 mV
+against 0.01 mV over 100 us from the operating point) and replica_margin
+(46.3 deg), with the core's open_loop_gain at fast_hot (79.68 dB). Each is
+listed in signoff/pending with its reason. The datasheet, doc/datasheet.rst,
+still gives the figures of the earlier run on commit df67ebd, before the
+CSA's replica, reset bias and power-down state were rebuilt, and names that
+run. The ENC budget is in doc/enc_budget.rst, and the runs at the crossings
+of the specified ranges are recorded in doc/crossings.rst.
 
 ## Logic flow
 
