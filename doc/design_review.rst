@@ -301,3 +301,116 @@ offset is within 1.6 mV. The faults found around it are listed below.
      - low
      - None needed, because every copy sits at the diode's own VDS.
      - shaper_design
+
+5. Review of the CSA's operating point and reset
+================================================
+
+The channel on its extracted core was run at the five corners, and its
+operating points, wake-up, reset decay and mismatch were traced in the run
+logs and in scratch decks of currents and node voltages. The table gives
+each case, the fix taken and the run that covers it. Figures are from the
+schematic channel with the extracted core, in the sign-off run of
+``bash .ci/run`` on a clean clone of commit 6d833eb unless a bench is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - The CSA held a latched state (output and replica output at the rail,
+       CG near 0.08 V) because the replica's cascode shared CG.
+     - high
+     - Replica with its own booster (RCG) and a floor on CG from RCG. Released
+       from the latched values, VR returns in 0.1 to 0.2 us, but the input's
+       100 fC keeps the loop away for 122 to 358 us.
+     - latch_release bench and row; open in signoff/pending
+   * - 29
+     - The replica bank's 30 gates loaded IRST awake, and its current came
+       from the sink gate, not from the IRST chain.
+     - high
+     - Bank on its own node IRSTB, fed by 30 cells of the IRST chain and
+       switched off IRST once SRST opens and the bias is up.
+     - wake_baseline_mismatch and wake_gain_mismatch, ten samples at
+       fast_hot, slow_hot and slow_cold_high: at most 1.52 mV and 0.25%
+   * - 30
+     - At slow_cold the reset current spread 15% with the IRST chain's small
+       cells and VR - IN 2.35 mV with the single-finger replica input.
+     - high
+     - Chain cells 1u/10u and 0.6u/4u, replica input of eight fingers.
+     - reset_decay_mismatch_corners: 6.70 to 19.31 us
+   * - 31
+     - At slow_cold_high the operating point was no rest state, and the 1 fC
+       step stalled under drift.
+     - high
+     - Every node defined in circuit (notes 1.19 and 3.8). Every nominal
+       operating point converges by gmin stepping, and tau_f is 16.86 us
+       there. A drift of 0.003 to 0.068 mV over 100 us remains, from the
+       solver's 1 pS at the CSA input.
+     - rest_drift; open in signoff/pending, with three mismatch samples
+       still on source stepping
+   * - 32
+     - Linearity rose to 2.12% at ff, -20 C, 1.32 V.
+     - medium
+     - The integrators' input transconductors run at twice the current.
+       The figure is 0.06% there.
+     - linearity_fast_cold
+   * - 33
+     - The core's open-loop gain was 0.16 dB short at fast_hot.
+     - medium
+     - Not fixed. The core bench converges without options; 79.68 dB.
+     - open_loop_gain; open in signoff/pending
+   * - 34
+     - Devices were outside the model's 10 um range in length and finger
+       width.
+     - medium
+     - Split by ng, reset one 2u/10u device (notes 1.20 and 1.22).
+     - every device line, listed against the range
+   * - 35
+     - The replica on its own booster rings: 13 to 23 deg of margin with
+       0.3 pF.
+     - medium
+     - 1.2 pF on VR gives 46 to 52 deg. Not closed.
+     - replica_margin; open in signoff/pending
+
+The new blocks were then broken with concrete cases by runs that took no
+part in their design (scratch decks of the channel at fast_hot, slow_cold
+and fast_hot at 1.08 V). The table gives what they found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 36
+     - The power-down output sink carries 2.3 uA and lets the input device
+       conduct, so the power-down current at fast_hot is 13.3 uA, 3 uA of it
+       from the sink.
+     - medium
+     - Open. A longer sink, or a pull-up that turns the input device off.
+     - pd_current (stretch)
+   * - 37
+     - The rstp pull-down carries 0.67 uA at fast_hot, and rstp waits 98 mV
+       under its working value.
+     - low
+     - Open. A longer stack.
+     - pd_current (stretch)
+   * - 38
+     - IRST is 4 to 14 mV off when SRST opens, and the bank switch and the
+       grounding of IRSTB kick IRST and rstp further.
+     - medium
+     - Open. The wake-up rows hold (at most 1.52 mV).
+     - wakeup and channel benches
+   * - 39
+     - rest_drift reads 0.024 mV at fast_hot with 1.08 V.
+     - low
+     - Open, with case 31.
+     - pulse bench at fast_hot, vdd 1.08
