@@ -414,3 +414,25 @@ and fast_hot at 1.08 V). The table gives what they found.
      - low
      - Open, with case 31.
      - pulse bench at fast_hot, vdd 1.08
+
+6. Review of the datasheet
+==========================
+
+The datasheet's overload section was read against a run of the recovery
+bench at typical on the current circuits. The fault found is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 40
+     - The recovery measure took the 2 mV band's last crossing, so it
+       printed when OUT left it (about 6 us after 100 fC).
+     - medium
+     - Last return into the band only, none if the record ends outside.
+     - recovery measurement tests

@@ -25,9 +25,9 @@ CLK, PD --> [wake_sequencer] --+ SRST                         READY -->
 
 The table below gives the binding rows of the specification at their worst
 corner of five, from the sign-off run that `bash .ci/run` made with an empty
-HOME on a clean clone of commit 6d833eb, whose circuits and benches this
-commit keeps. That run took about 25 minutes on 8 cores and 161.3
-CPU-minutes (160.3 user, 1.1 system), and both configurations ended
+HOME on a clean clone of commit f4999a7, whose circuits and benches this
+commit keeps. That run took 24.8 minutes on 8 cores and 163.3
+CPU-minutes (162.1 user, 1.2 system), and both configurations ended
 SIGNOFF OPEN. Every transistor figure is from the schematic of the channel
 with the drawn CSA core extracted (Magic's C-only extraction, parallel
 fingers merged) and the routed sequencer netlist.
@@ -55,10 +55,10 @@ The rows of the project's own that the same run missed are latch_release
 against 0.01 mV over 100 us from the operating point) and replica_margin
 (46.3 deg), with the core's open_loop_gain at fast_hot (79.68 dB). Each is
 listed in signoff/pending with its reason. The datasheet, doc/datasheet.rst,
-still gives the figures of the earlier run on commit df67ebd, before the
-CSA's replica, reset bias and power-down state were rebuilt, and names that
-run. The ENC budget is in doc/enc_budget.rst, and the runs at the crossings
-of the specified ranges are recorded in doc/crossings.rst.
+gives every row's least, typical and greatest figure from the same run. The
+ENC budget in doc/enc_budget.rst and the runs at the crossings of the
+specified ranges in doc/crossings.rst are records of earlier circuits, and
+each names its run.
 
 ## Logic flow
 
@@ -232,10 +232,10 @@ hand.
 
 The gains and time constants of the shaper stages are fitted to the CSA's
 step for 1 fC, because the shaper is not linear at that amplitude. At
-typical the step gives the second integrator 0.425 us where the AC gives
-0.400 us, and an earlier form of this bench that used the AC values read
-5.3% high. The
-AC values are printed beside the fitted ones (model_k_d_ac and the like).
+typical the step gives the second integrator 0.423 us where the AC gives
+0.407 us (sign-off run of the results table), and an earlier form of this
+bench that used the AC values read 5.3% high. The AC values are printed
+beside the fitted ones (model_k_d_ac and the like).
 The model itself is linear, so it holds at 1 fC and reads a few percent
 high for small charges.
 
@@ -247,34 +247,27 @@ The bench takes under a minute per corner.
 
 | Figure | typical | slow_cold | fast_hot | slow_hot | slow_cold_high |
 |---|---|---|---|---|---|
-| peak error against the transistors (%) | 1.28 | 1.21 | 1.42 | 1.39 | 0.93 |
-| model gain (mV/fC) | 102.5 | 100.3 | 103.4 | 96.9 | 100.3 |
-| transistor gain (mV/fC) | 101.2 | 99.1 | 102.0 | 95.6 | 101.3 |
-| model peak time (us) | 0.953 | 1.035 | 0.861 | 1.094 | 1.032 |
-| transistor peak time (us) | 0.983 | 1.069 | 0.887 | 1.135 | 1.077 |
-| Cf (fF) | 230.9 | 253.8 | 207.7 | 253.7 | 253.9 |
-| tau_f (us) | 12.6 | 15.9 | 8.4 | 16.3 | 16.1 |
-| series white noise (nV/√Hz) | 1.36 | 1.29 | 1.45 | 1.59 | 1.25 |
-| series noise at 1 kHz (nV/√Hz) | 53.2 | 48.5 | 60.1 | 62.4 | 48.1 |
-| i_shot (nA) | 1.64 | 1.04 | 3.41 | 1.50 | 1.01 |
-| tau_b (us) | 0.276 | 0.289 | 0.268 | 0.298 | 0.285 |
-| model ENC (e-) | 176 | 155 | 208 | 197 | 154 |
+| peak error against the transistors (%) | 1.15 | 0.91 | 1.33 | 1.39 | 0.98 |
+| model gain (mV/fC) | 102.7 | 100.1 | 102.5 | 96.9 | 103.3 |
+| transistor gain (mV/fC) | 101.5 | 99.2 | 101.2 | 95.6 | 102.3 |
+| model peak time (us) | 0.950 | 1.036 | 0.858 | 1.091 | 1.024 |
+| transistor peak time (us) | 0.971 | 1.059 | 0.879 | 1.123 | 1.053 |
+| Cf (fF) | 231.0 | 254.0 | 207.9 | 253.9 | 254.0 |
+| tau_f (us) | 11.1 | 15.8 | 7.0 | 14.3 | 16.0 |
+| series white noise (nV/√Hz) | 1.37 | 1.31 | 1.46 | 1.61 | 1.26 |
+| series noise at 1 kHz (nV/√Hz) | 53.3 | 48.6 | 60.2 | 62.3 | 48.1 |
+| i_shot (nA) | 1.80 | 1.05 | 3.78 | 1.66 | 1.03 |
+| tau_b (us) | 0.277 | 0.289 | 0.267 | 0.296 | 0.287 |
+| model ENC (e-) | 179 | 156 | 214 | 200 | 155 |
 
-The model peaks 26 to 45 ns before the transistors. Its ENC counts the
-CSA's input noise through the model's own shaping, and lies within 25 e- of
-the noise bench's ENC in the datasheet at every corner. The model's tau_f
-is fitted to the channel's AC response at the operating point, so it has a
-figure at slow_cold and slow_cold_high too, where the pulse bench's own
-record shows no 1/e fall (pending reset_decay).
+The model peaks 21 to 32 ns before the transistors. Its ENC counts the
+CSA's input noise through the model's own shaping, and lies within 14 e- of
+the noise bench's ENC in the datasheet at every corner.
 
 The planted fault feedback_cap_halved draws Cf at half its area in
-circuits/csa.spice, and model_gain must catch it. On a patched copy the
-model bench read 176.4, 171.8, 180.1 and 206.1 mV/fC at typical, slow_cold,
-fast_hot and slow_hot, with the model within 1.2 to 2.2% of the
-transistors, so model_gain fails at every corner. That run was made with
-`signoff sim` on a patched copy of an earlier commit with the schematic
-core, not by signoff's own fault check. signoff's faults check of the run
-above finds model_gain failing under the fault.
+circuits/csa.spice, and model_gain must catch it. signoff's faults check of
+the run above read model_gain at 194.5 to 208.5 mV/fC under the fault, so
+the row fails at every corner.
 
 ## Operating conditions
 
