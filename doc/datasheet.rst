@@ -346,7 +346,8 @@ noise bench of the sign-off run of section 4.
 +------------------------------+---------+-----------+----------+----------+----------------+
 
 The input device's flicker noise is the largest part, 119.6 to 148.7 e-
-over the corners (scripts/enc_budget.py on the noise runs of the same run).
+over the corners (scripts/enc_budget.py on the noise runs of the same run,
+extracted core).
 At slow_hot it leaves about 20 e- in quadrature of the stretch figure of
 150 e- for every other source, so that figure is out of reach of this input
 device.
@@ -365,8 +366,8 @@ the CSA output, with a 1 fC pulse 40 us after the release.
 .. image:: plots/channel.png
 
 The supply current in power-down is given below for each run of the channel
-bench in the same run. The stretch rows pd_current and pd_current_85 take
-the four runs at 85 C.
+bench in the same run (schematic with the CSA core extracted). The stretch
+rows pd_current and pd_current_85 take the four runs at 85 C.
 
 +-------------------------------------------+--------------+
 | Process, supply and temperature           | Current (uA) |
